@@ -1,0 +1,56 @@
+* gleqa bias, stage currents at one corner
+* ----------------------------------------------------------------------------
+* bias.sp   supply current of every block, taken from a transient
+* ----------------------------------------------------------------------------
+* The blocks are connected as in the top cell, but each takes VDD through its
+* own 0 V source so that its current can be read.
+.options method=gear reltol=1e-4
+
+* supply and reference
+Vdd    vdd   0     {vdd}
+Iref   vdd   iref  50u
+
+* pins, symbol 0, high band, no carrier
+Vtune  vtune 0     0.71
+Vband  band  0     {vdd}
+Vi     i     0     {vdd}
+Vq     q     0     0
+Rsrc   rfin  0     50
+Rload  rfout 0     50
+
+* one supply branch a block
+Vsbias  vdd sbias  0
+Vsbalun vdd sbalun 0
+Vsdrv   vdd sdrv   0
+Vsamp   vdd samp   0
+Vsout   vdd sout   0
+
+Xbias   iref nb vcg vcs vpair sbias 0                 bias
+Xbalun  rfin outp outn nb vcg vcs sbalun 0            balun
+Xpoly   outp outn ph0 ph90 ph180 ph270 vtune bandn 0  polyphase
+Xsel    ph0 ph90 ph180 ph270 selp seln s0 s1 s2 s3 0  selector
+Xdrv    i q band s0 s1 s2 s3 bandn sdrv 0             gatedrv
+Xamp    selp seln ampout nb vpair samp 0              diffamp
+Xout    ampout rfout nb sout 0                        outdrv
+
+.control
+* idle current from a transient, since a failed operating point would pass silently
+tran 100p 200n
+meas tran bias_ma   avg i(Vsbias)  from=150n to=200n
+meas tran balun_ma  avg i(Vsbalun) from=150n to=200n
+meas tran gatedrv_ma avg i(Vsdrv)  from=150n to=200n
+meas tran diffamp_ma avg i(Vsamp)  from=150n to=200n
+meas tran outdrv_ma avg i(Vsout)   from=150n to=200n
+meas tran nb_v      avg v(nb)      from=150n to=200n
+meas tran vcg_v     avg v(vcg)     from=150n to=200n
+meas tran vcs_v     avg v(vcs)     from=150n to=200n
+meas tran vpair_v   avg v(vpair)   from=150n to=200n
+let bias_current_ma    = bias_ma * 1e3
+let balun_current_ma   = balun_ma * 1e3
+let gatedrv_current_ma = gatedrv_ma * 1e3
+let diffamp_current_ma = diffamp_ma * 1e3
+let outdrv_current_ma  = outdrv_ma * 1e3
+print bias_current_ma balun_current_ma gatedrv_current_ma diffamp_current_ma outdrv_current_ma
+print nb_v vcg_v vcs_v vpair_v
+.endc
+.end

@@ -1,0 +1,121 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# trim.py   VTUNE search and static symbol phases per band
+# ----------------------------------------------------------------------------
+
+import sys
+
+import numpy as np
+
+from fixture import (BANDS, SYMBOLS, VTUNE_UNTUNED, MeasurementError, circuit,
+                     environment, run_ngspice)
+from meas import phase, record, search
+
+COARSE_POINTS = 17
+SEARCH_POINTS = 30
+
+
+def static_data(symbol, vdd):
+    i, q = SYMBOLS[symbol]
+    return f"Vi     ilev  0     {i * vdd}\nVq     qlev  0     {q * vdd}"
+
+
+def evaluate(env, band_name, vtunes, tag):
+    """AC of the four static symbols at each VTUNE, one ngspice run.
+
+    Returns {vtune: (ratios[symbol][freq])} with ratio = V(RFOUT)/V(incident).
+    """
+    band = BANDS[band_name]
+    first, _, last = band["freqs"]
+    lines = ["set wr_singlescale", "set wr_vecnames"]
+    files = {}
+    for index, vtune in enumerate(vtunes):
+        for symbol, (i, q) in enumerate(SYMBOLS):
+            name = f"{tag}_{index}_{symbol}.txt"
+            files[(vtune, symbol)] = name
+            lines += [f"alter Vtune dc = {vtune}",
+                      f"alter Vi dc = {i * env['vdd']}",
+                      f"alter Vq dc = {q * env['vdd']}",
+                      f"ac lin 3 {first} {last}",
+                      f"wrdata {name} v(rfout)",
+                      "destroy all"]
+    deck = (f"gleqa trim {band_name} band {tag}\n"
+            + circuit(env, band["band"], vtunes[0], static_data(0, env["vdd"]))
+            + "Vrf    src   0     dc 0 ac 1\nRsrc   src   rfin  50\n"
+            + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n")
+    folder = run_ngspice(env, tag, deck)
+
+    results = {}
+    for vtune in vtunes:
+        ratios = []
+        for symbol in range(4):
+            data = record.read_ac(folder / files[(vtune, symbol)])
+            if len(data["frequency"]) != 3:
+                raise MeasurementError(f"{files[(vtune, symbol)]}: expected 3 frequencies")
+            # incident wave is half the 1 V open-circuit source
+            ratios.append(data["v(rfout)"] / 0.5)
+        results[vtune] = np.array(ratios)
+    return results
+
+
+def figures(ratios):
+    """Worst figures over the frequencies of one band at one VTUNE."""
+    phases = np.degrees(np.angle(ratios))
+    amplitudes = np.abs(ratios)
+    columns = range(ratios.shape[1])
+    return {
+        "step":      max(phase.phase_step_error_deg(phases[:, f]) for f in columns),
+        "symbol":    max(phase.symbol_phase_error_deg(phases[:, f]) for f in columns),
+        "imbalance": max(phase.amplitude_imbalance_db(amplitudes[:, f]) for f in columns),
+        "gain":      float(20 * np.log10(amplitudes.min())),
+        "tuning":    float(np.mean([phase.tuning_error_deg(phases[:, f]) for f in columns])),
+    }
+
+
+def tune(env, band_name):
+    """Search VTUNE for a zero tuning error in one band."""
+    vdd = env["vdd"]
+    grid = [float(v) for v in np.linspace(0.0, vdd, COARSE_POINTS)]
+    cache = {v: figures(r)["tuning"] for v, r in evaluate(env, band_name, grid, f"{band_name}_grid").items()}
+    count = [0]
+
+    def error(vtune):
+        if vtune in cache:
+            return cache[vtune]
+        count[0] += 1
+        ratios = evaluate(env, band_name, [vtune], f"{band_name}_step{count[0]}")[vtune]
+        return figures(ratios)["tuning"]
+
+    result = search.find_zero(error, 0.0, vdd, SEARCH_POINTS, tol=1e-3, coarse=COARSE_POINTS)
+    low, high = result.bracket
+    print(f"vtune {band_name} band: bracket {low:.4f} V to {high:.4f} V after {result.calls} points")
+    return result.value
+
+
+def main():
+    env = environment()
+    tuned = {}
+    untuned = {}
+    vtune = {}
+    for band_name in BANDS:
+        vtune[band_name] = tune(env, band_name)
+        tuned[band_name] = figures(evaluate(env, band_name, [vtune[band_name]], f"{band_name}_tuned")[vtune[band_name]])
+        untuned[band_name] = figures(evaluate(env, band_name, [VTUNE_UNTUNED], f"{band_name}_untuned")[VTUNE_UNTUNED])
+        for key, value in tuned[band_name].items():
+            print(f"{band_name} band tuned {key}: {value:.4f}")
+
+    print(f"phase_step_err_deg = {max(t['step'] for t in tuned.values()):.4f}")
+    print(f"phase_step_err_untuned_deg = {max(t['step'] for t in untuned.values()):.4f}")
+    print(f"phase_err_deg = {max(t['symbol'] for t in tuned.values()):.4f}")
+    print(f"amp_imbalance_db = {max(t['imbalance'] for t in tuned.values()):.4f}")
+    print(f"gain_db = {min(t['gain'] for t in tuned.values()):.4f}")
+    print(f"vtune_lo_v = {vtune['lo']:.4f}")
+    print(f"vtune_hi_v = {vtune['hi']:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"trim failed: {error}")
+        sys.exit(1)

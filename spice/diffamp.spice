@@ -1,0 +1,48 @@
+* ----------------------------------------------------------------------------
+* diffamp.spice   SEL followers and resistor-loaded differential pair
+* ----------------------------------------------------------------------------
+.subckt diffamp SELP SELN OUT NB VPAIR VDD VSS
+
+* selector returns
+XRselp  SELP      VSS    VSS  rppd    w=0.5u  l=38u                 ; 20 kohm, keeps SEL nodes at 0 V
+XRseln  SELN      VSS    VSS  rppd    w=0.5u  l=38u                 ; 20 kohm, keeps SEL nodes at 0 V
+
+* SEL followers
+XCinp   SELP      gatep         cap_cmim w=16.3u l=16.3u mm_ok=1     ; 0.4 pF, 12 fF gate behind it
+XCinn   SELN      gaten         cap_cmim w=16.3u l=16.3u mm_ok=1     ; 0.4 pF, 12 fF gate behind it
+XRgp    VDD       gatep  VSS  rppd    w=0.5u  l=48u                 ; 25 kohm, 10 ns with the coupler
+XRgn    VDD       gaten  VSS  rppd    w=0.5u  l=48u                 ; 25 kohm, 10 ns with the coupler
+XMfp    VDD       gatep  sourcep VSS  sg13_lv_nmos w=40u l=0.13u ng=8   ; 1.5 mA, small Cgd at SEL
+XMfn    VDD       gaten  sourcen VSS  sg13_lv_nmos w=40u l=0.13u ng=8   ; 1.5 mA, small Cgd at SEL
+XMsp    sourcep   NB     VSS  VSS     sg13_lv_nmos w=60u l=0.3u  ng=10  ; 30 NB units, 1.5 mA
+XMsn    sourcen   NB     VSS  VSS     sg13_lv_nmos w=60u l=0.3u  ng=10  ; 30 NB units, 1.5 mA
+
+* pair coupling
+XCpp    sourcep   pairp         cap_cmim w=36u l=36u mm_ok=1         ; 2 pF against 0.12 pF of pair gate
+XCpn    sourcen   pairn         cap_cmim w=36u l=36u mm_ok=1         ; 2 pF against 0.12 pF of pair gate
+XRpp    VPAIR     pairp  VSS  rppd    w=0.5u  l=15u                 ; 8 kohm, 16 ns with the coupler
+XRpn    VPAIR     pairn  VSS  rppd    w=0.5u  l=15u                 ; 8 kohm, 16 ns with the coupler
+
+* pair and tail
+XMpp    drainp    pairp  tail VSS     sg13_lv_nmos w=128u l=0.13u ng=16 ; 16 uA/um, high gm/Id for the drop
+XMpn    OUT       pairn  tail VSS     sg13_lv_nmos w=128u l=0.13u ng=16 ; 16 uA/um, high gm/Id for the drop
+XMtail  tail      NB     VSS  VSS     sg13_lv_nmos w=160u l=0.3u ng=20  ; 80 NB units, 4 mA
+
+* loads
+XRlp    VDD       drainp VSS  rppd    w=8u    l=7.7u                ; 250 ohm, 0.5 V drop at 2 mA
+XRln    VDD       OUT    VSS  rppd    w=8u    l=7.7u                ; 250 ohm, 0.5 V drop at 2 mA
+
+* wire loads
+XWselp  SELP      VSS  cparasitic c=5f
+XWseln  SELN      VSS  cparasitic c=5f
+XWgatep gatep     VSS  cparasitic c=5f
+XWgaten gaten     VSS  cparasitic c=5f
+XWsrcp  sourcep   VSS  cparasitic c=10f
+XWsrcn  sourcen   VSS  cparasitic c=10f
+XWpairp pairp     VSS  cparasitic c=10f
+XWpairn pairn     VSS  cparasitic c=10f
+XWtail  tail      VSS  cparasitic c=10f
+XWdrain drainp    VSS  cparasitic c=10f
+XWout   OUT       VSS  cparasitic c=15f
+
+.ends diffamp

@@ -1,0 +1,36 @@
+* ----------------------------------------------------------------------------
+* selector.spice   eight-NMOS differential phase selector
+* ----------------------------------------------------------------------------
+* SELN always takes the phase opposite to SELP, so symbol 180 is symbol 0 with
+* the pair exchanged. Both paths of a symbol use switches of one size.
+
+.subckt selector PH0 PH90 PH180 PH270 SELP SELN S0 S1 S2 S3 VSS
+
+* ----------------------------------------------------------------------------
+* SELP switches
+* ----------------------------------------------------------------------------
+XP0     PH0   S0  SELP  VSS sg13_lv_nmos w=4u l=0.13u ng=2   ; 170 ohm at Vgs 1.2 V, small beside the 800 ohm branch
+XP90    PH90  S1  SELP  VSS sg13_lv_nmos w=4u l=0.13u ng=2   ; two fingers share the SEL-side drain
+XP180   PH180 S2  SELP  VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XP270   PH270 S3  SELP  VSS sg13_lv_nmos w=4u l=0.13u ng=2
+
+* ----------------------------------------------------------------------------
+* SELN switches
+* ----------------------------------------------------------------------------
+XN180   PH180 S0  SELN  VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XN270   PH270 S1  SELN  VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XN0     PH0   S2  SELN  VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XN90    PH90  S3  SELN  VSS sg13_lv_nmos w=4u l=0.13u ng=2
+
+* ----------------------------------------------------------------------------
+* estimated wire loads
+* ----------------------------------------------------------------------------
+* The four phase wires cross to reach two switches each. They are drawn to
+* equal length, so each carries the same estimate.
+XWPH0   PH0   VSS cparasitic c=8f
+XWPH90  PH90  VSS cparasitic c=8f
+XWPH180 PH180 VSS cparasitic c=8f
+XWPH270 PH270 VSS cparasitic c=8f
+XWSELP  SELP  VSS cparasitic c=6f
+XWSELN  SELN  VSS cparasitic c=6f
+.ends selector
