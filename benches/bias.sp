@@ -4,7 +4,6 @@
 * ----------------------------------------------------------------------------
 * The blocks are connected as in the top cell, but each takes VDD through its
 * own 0 V source so that its current can be read.
-.options method=gear reltol=1e-4
 
 * supply and reference
 Vdd    vdd   0     {vdd}
@@ -30,7 +29,7 @@ Xbalun  rfin outp outn nb vcg vcs sbalun 0            balun
 Xpoly   outp outn ph0 ph90 ph180 ph270 vtune bandn 0  polyphase
 Xsel    ph0 ph90 ph180 ph270 selp seln s0 s1 s2 s3 0  selector
 Xdrv    i q band s0 s1 s2 s3 bandn sdrv 0             gatedrv
-Xamp    selp seln ampout nb vpair samp 0              diffamp
+Xamp    selp seln ampout nb vcs vpair samp 0          diffamp
 Xout    ampout rfout nb sout 0                        outdrv
 
 .control

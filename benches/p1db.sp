@@ -3,13 +3,11 @@
 * p1db.sp   output 1 dB compression from 1 dB input steps
 * ----------------------------------------------------------------------------
 .include spice/gleqa.spice
-.options method=gear reltol=1e-4
-.param fcar  = 2.44e9
 .param pstart = -24
 .param cycles = 16
-.param tstep = {cycles/fcar}
-.param tlead = 100n
-.param steps = 28
+.param tstep  = {cycles/fcar}
+.param tlead  = 100n
+.param steps  = 28
 
 * supply and reference
 Vdd    vdd   0     {vdd}
@@ -27,6 +25,7 @@ Rq     qlev  q     100
 * stepped carrier from 50 ohm
 * Step n holds pstart + n dBm incident for a whole number of cycles, so each
 * step starts at a zero crossing. Step 0 also holds the lead-in.
+Bfcar  fc    0     V = fcar
 Bindex index 0     V = floor(max(time - tlead, 0) / tstep)
 Bamp   amp   0     V = 2 * sqrt(0.1 * pow(10, (pstart + v(index)) / 10))
 Bsrc   src   0     V = v(amp) * sin(2 * pi * fcar * time)
@@ -34,10 +33,33 @@ Rsrc   src   rfin  50
 Xdut   rfin  rfout i q band vtune iref vdd 0 gleqa
 Rload  rfout 0     50
 
+* The run stops just short of step n = steps, which would hold one sample.
+.tran 2p {tlead + (steps - 0.01)*tstep} 0 {0.05/fcar}
+
 .control
+* sinks, CG device and output follower, for the margins at compression
+save v(index) v(amp) v(src) v(rfout) v(fc)
+save @n.xdut.xbalun.xmsin.nsg13_lv_nmos[vds] @n.xdut.xbalun.xmsin.nsg13_lv_nmos[vdss]
+save @n.xdut.xbalun.xmsp.nsg13_lv_nmos[vds]  @n.xdut.xbalun.xmsp.nsg13_lv_nmos[vdss]
+save @n.xdut.xbalun.xmsn.nsg13_lv_nmos[vds]  @n.xdut.xbalun.xmsn.nsg13_lv_nmos[vdss]
+save @n.xdut.xamp.xmsp.nsg13_lv_nmos[vds]    @n.xdut.xamp.xmsp.nsg13_lv_nmos[vdss]
+save @n.xdut.xamp.xmsn.nsg13_lv_nmos[vds]    @n.xdut.xamp.xmsn.nsg13_lv_nmos[vdss]
+save @n.xdut.xamp.xmtail.nsg13_lv_nmos[vds]  @n.xdut.xamp.xmtail.nsg13_lv_nmos[vdss]
+save @n.xdut.xout.xms.nsg13_lv_nmos[vds]     @n.xdut.xout.xms.nsg13_lv_nmos[vdss]
+save @n.xdut.xbalun.xmcg.nsg13_lv_nmos[ids]  @n.xdut.xout.xmf.nsg13_lv_nmos[ids]
+save @n.xdut.xout.xms.nsg13_lv_nmos[ids]
+run
 set wr_singlescale
 set wr_vecnames
-tran 2p {tlead + steps*tstep} 0 {0.05/fcar}
-wrdata p1db.txt v(index) v(amp) v(src) v(rfout)
+wrdata p1db.txt v(index) v(amp) v(src) v(rfout) v(fc)
++ @n.xdut.xbalun.xmsin.nsg13_lv_nmos[vds] @n.xdut.xbalun.xmsin.nsg13_lv_nmos[vdss]
++ @n.xdut.xbalun.xmsp.nsg13_lv_nmos[vds]  @n.xdut.xbalun.xmsp.nsg13_lv_nmos[vdss]
++ @n.xdut.xbalun.xmsn.nsg13_lv_nmos[vds]  @n.xdut.xbalun.xmsn.nsg13_lv_nmos[vdss]
++ @n.xdut.xamp.xmsp.nsg13_lv_nmos[vds]    @n.xdut.xamp.xmsp.nsg13_lv_nmos[vdss]
++ @n.xdut.xamp.xmsn.nsg13_lv_nmos[vds]    @n.xdut.xamp.xmsn.nsg13_lv_nmos[vdss]
++ @n.xdut.xamp.xmtail.nsg13_lv_nmos[vds]  @n.xdut.xamp.xmtail.nsg13_lv_nmos[vdss]
++ @n.xdut.xout.xms.nsg13_lv_nmos[vds]     @n.xdut.xout.xms.nsg13_lv_nmos[vdss]
++ @n.xdut.xbalun.xmcg.nsg13_lv_nmos[ids]  @n.xdut.xout.xmf.nsg13_lv_nmos[ids]
++ @n.xdut.xout.xms.nsg13_lv_nmos[ids]
 .endc
 .end

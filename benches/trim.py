@@ -77,6 +77,8 @@ def tune(env, band_name):
     vdd = env["vdd"]
     grid = [float(v) for v in np.linspace(0.0, vdd, COARSE_POINTS)]
     cache = {v: figures(r)["tuning"] for v, r in evaluate(env, band_name, grid, f"{band_name}_grid").items()}
+    for v in grid:
+        print(f"sweep {band_name} band: vtune {v:.4f} V, tuning error {cache[v]:+.3f} deg")
     count = [0]
 
     def error(vtune):

@@ -49,7 +49,10 @@ def tuning_error_deg(phases):
     e01, e12, e23, e30 = step_errors_deg(phases)
 
     # Positive when symbol 90 sits more than 90 degrees after symbol 0.
-    return float((e01 - e12 + e23 - e30) / 4.0)
+    # The four terms are averaged as angles: with the network untuned, symbol 90
+    # lands on symbol 0 and a plain mean would jump by 90 degrees there.
+    terms = np.radians([e01, -e12, e23, -e30])
+    return float(np.degrees(np.angle(np.mean(np.exp(1j * terms)))))
 
 
 def symbol_phase_error_deg(phases):

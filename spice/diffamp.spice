@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * diffamp.spice   SEL followers and resistor-loaded differential pair
 * ----------------------------------------------------------------------------
-.subckt diffamp SELP SELN OUT NB VPAIR VDD VSS
+.subckt diffamp SELP SELN OUT NB VCS VPAIR VDD VSS
 
 * selector returns
 XRselp  SELP      VSS    VSS  rppd    w=0.5u  l=38u                 ; 20 kohm, keeps SEL nodes at 0 V
@@ -14,23 +14,29 @@ XRgp    VDD       gatep  VSS  rppd    w=0.5u  l=48u                 ; 25 kohm, 1
 XRgn    VDD       gaten  VSS  rppd    w=0.5u  l=48u                 ; 25 kohm, 10 ns with the coupler
 XMfp    VDD       gatep  sourcep VSS  sg13_lv_nmos w=40u l=0.13u ng=8   ; 1.5 mA, small Cgd at SEL
 XMfn    VDD       gaten  sourcen VSS  sg13_lv_nmos w=40u l=0.13u ng=8   ; 1.5 mA, small Cgd at SEL
-XMsp    sourcep   NB     VSS  VSS     sg13_lv_nmos w=60u l=0.3u  ng=10  ; 30 NB units, 1.5 mA
-XMsn    sourcen   NB     VSS  VSS     sg13_lv_nmos w=60u l=0.3u  ng=10  ; 30 NB units, 1.5 mA
+XMsp    sourcep   NB     VSS  VSS     sg13_lv_nmos w=60u l=0.3u  ng=30  ; 30 NB units, 1.5 mA
+XMsn    sourcen   NB     VSS  VSS     sg13_lv_nmos w=60u l=0.3u  ng=30  ; 30 NB units, 1.5 mA
 
 * pair coupling
-XCpp    sourcep   pairp         cap_cmim w=36u l=36u mm_ok=1         ; 2 pF against 0.12 pF of pair gate
-XCpn    sourcen   pairn         cap_cmim w=36u l=36u mm_ok=1         ; 2 pF against 0.12 pF of pair gate
+XCpp    sourcep   pairp         cap_cmim w=51u l=51u mm_ok=1         ; 4 pF against the pair gate
+XCpn    sourcen   pairn         cap_cmim w=51u l=51u mm_ok=1         ; 4 pF against the pair gate
 XRpp    VPAIR     pairp  VSS  rppd    w=0.5u  l=15u                 ; 8 kohm, 16 ns with the coupler
 XRpn    VPAIR     pairn  VSS  rppd    w=0.5u  l=15u                 ; 8 kohm, 16 ns with the coupler
 
 * pair and tail
-XMpp    drainp    pairp  tail VSS     sg13_lv_nmos w=128u l=0.13u ng=16 ; 16 uA/um, high gm/Id for the drop
-XMpn    OUT       pairn  tail VSS     sg13_lv_nmos w=128u l=0.13u ng=16 ; 16 uA/um, high gm/Id for the drop
-XMtail  tail      NB     VSS  VSS     sg13_lv_nmos w=160u l=0.3u ng=20  ; 80 NB units, 4 mA
+XMpp    drainp    pairp  tail VSS     sg13_lv_nmos w=128u l=0.13u ng=16 ; 23 uA/um, high gm/Id for the drop
+XMpn    drainn    pairn  tail VSS     sg13_lv_nmos w=128u l=0.13u ng=16 ; 23 uA/um, high gm/Id for the drop
+XMtail  tail      NB     VSS  VSS     sg13_lv_nmos w=240u l=0.3u ng=120 ; 120 NB units, 6 mA
 
 * loads
-XRlp    VDD       drainp VSS  rppd    w=8u    l=7.7u                ; 250 ohm, 0.5 V drop at 2 mA
-XRln    VDD       OUT    VSS  rppd    w=8u    l=7.7u                ; 250 ohm, 0.5 V drop at 2 mA
+XRlp    VDD       drainp VSS  rppd    w=8u    l=5.1u                ; 167 ohm, 0.5 V drop at 3 mA
+XRln    VDD       drainn VSS  rppd    w=8u    l=5.1u                ; 167 ohm, 0.5 V drop at 3 mA
+
+* second gain stage
+XCcs    drainn    csgate        cap_cmim w=36u l=36u                 ; 2 pF against 0.3 pF of gate and Miller
+XRcs    VCS       csgate VSS  rppd    w=0.5u  l=9.6u                ; 5 kohm, 10 ns with the coupler
+XMcs    OUT       csgate VSS  VSS     sg13_lv_nmos w=120u l=0.13u ng=60 ; 60 VCS replica fingers, 3 mA
+XRlcs   VDD       OUT    VSS  rppd    w=8u    l=4.6u                ; 150 ohm, 0.45 V drop at 3 mA
 
 * wire loads
 XWselp  SELP      VSS  cparasitic c=5f
@@ -43,6 +49,8 @@ XWpairp pairp     VSS  cparasitic c=10f
 XWpairn pairn     VSS  cparasitic c=10f
 XWtail  tail      VSS  cparasitic c=10f
 XWdrain drainp    VSS  cparasitic c=10f
+XWdrn   drainn    VSS  cparasitic c=10f
+XWcsg   csgate    VSS  cparasitic c=5f
 XWout   OUT       VSS  cparasitic c=15f
 
 .ends diffamp

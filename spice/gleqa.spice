@@ -8,6 +8,6 @@ Xbalun    RFIN OUTP OUTN NB VCG VCS VDD VSS                  balun
 Xpoly     OUTP OUTN PH0 PH90 PH180 PH270 VTUNE BANDN VSS     polyphase
 Xsel      PH0 PH90 PH180 PH270 SELP SELN S0 S1 S2 S3 VSS     selector
 Xdrv      I Q BAND S0 S1 S2 S3 BANDN VDD VSS                 gatedrv
-Xamp      SELP SELN AMPOUT NB VPAIR VDD VSS                  diffamp
+Xamp      SELP SELN AMPOUT NB VCS VPAIR VDD VSS              diffamp
 Xout      AMPOUT RFOUT NB VDD VSS                            outdrv
 .ends gleqa

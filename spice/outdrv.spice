@@ -9,7 +9,7 @@ XRg     VDD       gate   VSS  rppd    w=0.5u  l=19u                 ; 10 kohm, 2
 
 * follower and sink
 XMf     VDD       gate   source VSS   sg13_lv_nmos w=400u l=0.13u ng=50 ; 20 uA/um, Vgs leaves sink headroom at 1.08 V
-XMs     source    NB     VSS  VSS     sg13_lv_nmos w=320u l=0.3u ng=40  ; 160 NB units, 8 mA
+XMs     source    NB     VSS  VSS     sg13_lv_nmos w=320u l=0.3u ng=160 ; 160 NB units, 8 mA
 
 * output block
 XCo1    source    RFOUT         cap_cmim w=45u l=45u                 ; 4 x 3 pF, above 10 pF at bcs

@@ -61,6 +61,12 @@ def test_tuning_error_sign():
     assert tuning_error_deg([0.0, 87.0, 180.0, 267.0]) == pytest.approx(-3.0)
 
 
+def test_tuning_error_continuous_where_steps_vanish():
+    # Symbol 90 just before and just after symbol 0, as with the resistors off.
+    assert tuning_error_deg([0.0, -0.01, 180.0, 179.99]) == pytest.approx(-90.01)
+    assert tuning_error_deg([0.0, 0.01, 180.0, 180.01]) == pytest.approx(-89.99)
+
+
 def test_wrong_count_fails():
     with pytest.raises(MeasurementError):
         phase_step_error_deg([0.0, 90.0, 180.0])
