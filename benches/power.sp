@@ -3,7 +3,6 @@
 * power.sp   supply power with the carrier on and data toggling
 * ----------------------------------------------------------------------------
 .include spice/gleqa.spice
-.options method=gear reltol=1e-4
 
 * supply and reference
 Vdd    vdd   0     {vdd}

@@ -43,7 +43,8 @@ def windows():
 def run_band(env, band_name, vtune):
     band = BANDS[band_name]
     freq = band["freqs"][1]
-    stop = LEAD_IN + len(SEQUENCE) * SYMBOL_PERIOD
+    # one nanosecond past the last window, so that it lies inside the record
+    stop = LEAD_IN + len(SEQUENCE) * SYMBOL_PERIOD + 1e-9
     deck = (f"gleqa tran {band_name} band\n"
             + circuit(env, band["band"], vtune, data_sources(env["vdd"]))
             + f"Vrf    src   0     sin(0 {SOURCE_AMPLITUDE} {freq})\n"
@@ -54,7 +55,9 @@ def run_band(env, band_name, vtune):
             + ".endc\n.end\n")
     folder = run_ngspice(env, f"tran_{band_name}", deck)
     data = record.read_transient(folder / f"tran_{band_name}.txt")
-    return tone.symbol_phasors(data["time"], data["v(rfout)"], data["v(src)"],
+    # incident wave is half the open-circuit source
+    incident = data["v(src)"] / 2
+    return tone.symbol_phasors(data["time"], data["v(rfout)"], incident,
                                freq, windows(), fraction=0.6)
 
 
