@@ -5,7 +5,7 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/gleqa.toml
 
-.PHONY: test pytest signoff tran trim crossings plots clean
+.PHONY: test pytest signoff tran trim crossings clean
 
 # unit tests, then every configuration in signoff/
 test: pytest signoff
@@ -27,6 +27,17 @@ tran:
 
 trim:
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 0
+
+# shortest benches once at the crossings, outside CI
+CROSSINGS := slow_hot_low fast_hot_low slow_fast_passives fast_slow_passives
+
+crossings:
+	@for corner in $(CROSSINGS); do \
+	  $(SIGNOFF) sim signoff/crossings.toml trim bias --corner $$corner --samples 0 \
+	    --out build/crossings/$$corner || exit 1; \
+	done
+	$(SIGNOFF) sim signoff/crossings.toml p1db --corner slow_hot_low,fast_hot_low \
+	  --samples 0 --at fcar=2.44e9 --out build/crossings/p1db
 
 clean:
 	rm -rf build .pytest_cache

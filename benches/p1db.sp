@@ -14,6 +14,7 @@ Vdd    vdd   0     {vdd}
 Iref   vdd   iref  50u
 
 * pins, symbol 0, band from the carrier
+* VTUNE stays at the tt trim because compression hardly depends on it.
 Vtune  vtune 0     0.71
 Vband  blev  0     {fcar > 2e9 ? vdd : 0}
 Rband  blev  band  100

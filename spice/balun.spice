@@ -3,32 +3,34 @@
 * ----------------------------------------------------------------------------
 .subckt balun RFIN OUTP OUTN NB VCG VCS VDD VSS
 
-* input DC block
-XCin     RFIN  IN    cap_cmim         w=100u l=100u         ; 15 pF
-XMsin    IN    NB    VSS   VSS sg13_lv_nmos w=100u l=0.3u  ng=50  ; 50 NB units, 2.5 mA
+* input DC block and CG sink
+XCin     RFIN  IN    cap_cmim         w=100u l=100u                 ; 15 pF, 4 ohm at 1.7 GHz beside the 50 ohm match
+XMsin    IN    NB    VSS   VSS sg13_lv_nmos w=100u l=0.3u  ng=50    ; 50 NB units, 2.5 mA
 
 * common-gate branch
-XMcg     DCG   GCG   IN    VSS sg13_lv_nmos w=100u l=0.3u  ng=50  ; gm + gmb near 20 mS
-XRcgf    VCG   GCG   VSS       rppd         w=0.5u l=5u
-XCcg     GCG   VSS   cap_cmim         w=60u  l=60u          ; 5.4 pF gate ground
-XRdcg    VDD   DCG   VSS       rppd         w=10u  l=3.5u          ; 100 ohm
+XMcg     DCG   GCG   IN    VSS sg13_lv_nmos w=100u l=0.3u  ng=50    ; gm + gmb near 20 mS, the 50 ohm match
+XRcgf    VCG   GCG   VSS       rppd         w=0.5u l=5u             ; 2.6 kohm feed from the CG replica
+XCcg     GCG   VSS   cap_cmim         w=60u  l=60u                  ; 5.4 pF, holds the gate at RF ground
+XRdcg    VDD   DCG   VSS       rppd         w=10u  l=3.5u           ; 100 ohm, gain near 2 with the CG gm
 
 * common-source branch
-XCcs     IN    GCS   cap_cmim         w=45u  l=45u          ; 3 pF
-XRcsf    VCS   GCS   VSS       rppd         w=0.5u l=10u
-XMcs     DCS   GCS   VSS   VSS sg13_lv_nmos w=84u  l=0.13u ng=42  ; 2.5 mA from the VCS replica
-XRdcs    VDD   DCS   VSS       rppd         w=10u  l=3.5u          ; 100 ohm
+* Its gain matches the CG branch, so the two drains carry equal and opposite
+* signals and the input noise of the CG device cancels.
+XCcs     IN    GCS   cap_cmim         w=45u  l=45u                  ; 3 pF, 16 ns with the feed
+XRcsf    VCS   GCS   VSS       rppd         w=0.5u l=10u            ; 5.2 kohm feed from the CS replica
+XMcs     DCS   GCS   VSS   VSS sg13_lv_nmos w=84u  l=0.13u ng=42    ; 42 replica fingers, 20 mS like the CG device
+XRdcs    VDD   DCS   VSS       rppd         w=10u  l=3.5u           ; 100 ohm, same as the CG load
 
 * followers
-XCfp     DCG   GFP   cap_cmim         w=37u  l=37u          ; 2 pF
-XRfp     VDD   GFP   VSS       rppd         w=0.5u l=10u
-XMfp     VDD   GFP   OUTP  VSS sg13_lv_nmos w=300u l=0.13u ng=60
-XMsp     OUTP  NB    VSS   VSS sg13_lv_nmos w=80u  l=0.3u  ng=40  ; 40 NB units, 2 mA
+XCfp     DCG   GFP   cap_cmim         w=37u  l=37u                  ; 2 pF against 0.1 pF of follower gate
+XRfp     VDD   GFP   VSS       rppd         w=0.5u l=10u            ; 5.2 kohm, 10 ns with the coupler
+XMfp     VDD   GFP   OUTP  VSS sg13_lv_nmos w=300u l=0.13u ng=60    ; 1/gm near 20 ohm, below R/16 with the 5 pF coupler
+XMsp     OUTP  NB    VSS   VSS sg13_lv_nmos w=80u  l=0.3u  ng=40    ; 40 NB units, 2 mA
 
-XCfn     DCS   GFN   cap_cmim         w=37u  l=37u          ; 2 pF
-XRfn     VDD   GFN   VSS       rppd         w=0.5u l=10u
-XMfn     VDD   GFN   OUTN  VSS sg13_lv_nmos w=300u l=0.13u ng=60
-XMsn     OUTN  NB    VSS   VSS sg13_lv_nmos w=80u  l=0.3u  ng=40  ; 40 NB units, 2 mA
+XCfn     DCS   GFN   cap_cmim         w=37u  l=37u                  ; matches XCfp
+XRfn     VDD   GFN   VSS       rppd         w=0.5u l=10u            ; matches XRfp
+XMfn     VDD   GFN   OUTN  VSS sg13_lv_nmos w=300u l=0.13u ng=60    ; matches XMfp
+XMsn     OUTN  NB    VSS   VSS sg13_lv_nmos w=80u  l=0.3u  ng=40    ; matches XMsp
 
 * wire loads
 XWin     IN    VSS   cparasitic c=15f

@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* diffamp.spice   SEL followers and resistor-loaded differential pair
+* diffamp.spice   SEL followers, differential pair and gain stage
 * ----------------------------------------------------------------------------
 .subckt diffamp SELP SELN OUT NB VCS VPAIR VDD VSS
 
@@ -20,12 +20,12 @@ XMsn    sourcen   NB     VSS  VSS     sg13_lv_nmos w=60u l=0.3u  ng=30  ; 30 NB 
 * pair coupling
 XCpp    sourcep   pairp         cap_cmim w=51u l=51u mm_ok=1         ; 4 pF against the pair gate
 XCpn    sourcen   pairn         cap_cmim w=51u l=51u mm_ok=1         ; 4 pF against the pair gate
-XRpp    VPAIR     pairp  VSS  rppd    w=0.5u  l=15u                 ; 8 kohm, 16 ns with the coupler
-XRpn    VPAIR     pairn  VSS  rppd    w=0.5u  l=15u                 ; 8 kohm, 16 ns with the coupler
+XRpp    VPAIR     pairp  VSS  rppd    w=0.5u  l=7.5u                ; 3.9 kohm, 16 ns with the coupler
+XRpn    VPAIR     pairn  VSS  rppd    w=0.5u  l=7.5u                ; 3.9 kohm, 16 ns with the coupler
 
 * pair and tail
-XMpp    drainp    pairp  tail VSS     sg13_lv_nmos w=128u l=0.13u ng=16 ; 23 uA/um, high gm/Id for the drop
-XMpn    drainn    pairn  tail VSS     sg13_lv_nmos w=128u l=0.13u ng=16 ; 23 uA/um, high gm/Id for the drop
+XMpp    drainp    pairp  tail VSS     sg13_lv_nmos w=128u l=0.13u ng=16 ; 23 uA/um, the density of the VPAIR replica
+XMpn    drainn    pairn  tail VSS     sg13_lv_nmos w=128u l=0.13u ng=16 ; 23 uA/um, the density of the VPAIR replica
 XMtail  tail      NB     VSS  VSS     sg13_lv_nmos w=240u l=0.3u ng=120 ; 120 NB units, 6 mA
 
 * loads
@@ -33,6 +33,8 @@ XRlp    VDD       drainp VSS  rppd    w=8u    l=5.1u                ; 167 ohm, 0
 XRln    VDD       drainn VSS  rppd    w=8u    l=5.1u                ; 167 ohm, 0.5 V drop at 3 mA
 
 * second gain stage
+* Inverting, which turns every symbol alike. Its gate bias is the balun's CS
+* replica, so its current follows IREF.
 XCcs    drainn    csgate        cap_cmim w=36u l=36u                 ; 2 pF against 0.3 pF of gate and Miller
 XRcs    VCS       csgate VSS  rppd    w=0.5u  l=9.6u                ; 5 kohm, 10 ns with the coupler
 XMcs    OUT       csgate VSS  VSS     sg13_lv_nmos w=120u l=0.13u ng=60 ; 60 VCS replica fingers, 3 mA

@@ -5,7 +5,7 @@
 
 * gate coupling
 XCin    IN        gate          cap_cmim w=36u l=36u                 ; 2 pF against 0.1 pF of follower gate
-XRg     VDD       gate   VSS  rppd    w=0.5u  l=19u                 ; 10 kohm, 20 ns with the coupler
+XRg     VDD       gate   VSS  rppd    w=0.5u  l=15u                 ; 7.8 kohm, 16 ns with the coupler
 
 * follower and sink
 XMf     VDD       gate   source VSS   sg13_lv_nmos w=400u l=0.13u ng=50 ; 20 uA/um, Vgs leaves sink headroom at 1.08 V
