@@ -45,12 +45,15 @@ def run_band(env, band_name, vtune):
     freq = band["freqs"][1]
     # one nanosecond past the last window, so that it lies inside the record
     stop = LEAD_IN + len(SEQUENCE) * SYMBOL_PERIOD + 1e-9
+    # Steps of at most 1/50 of a carrier cycle. At 1/20, gear integration alone
+    # turned the 90 degree symbols back by about 1 degree.
+    step = 0.02 / freq
     deck = (f"gleqa tran {band_name} band\n"
             + circuit(env, band["band"], vtune, data_sources(env["vdd"]))
             + f"Vrf    src   0     sin(0 {SOURCE_AMPLITUDE} {freq})\n"
             + "Rsrc   src   rfin  50\n"
             + ".control\nset wr_singlescale\nset wr_vecnames\n"
-            + f"tran 2p {stop:.6e} 0 {0.05 / freq:.4e}\n"
+            + f"tran 2p {stop:.6e} 0 {step:.4e}\n"
             + f"wrdata tran_{band_name}.txt v(rfout) v(src)\n"
             + ".endc\n.end\n")
     folder = run_ngspice(env, f"tran_{band_name}", deck)

@@ -3,9 +3,13 @@
 * ----------------------------------------------------------------------------
 .subckt balun RFIN OUTP OUTN NB VCG VCS VDD VSS
 
+* local sink line
+XRnb     NB    NBL   VSS       rppd         w=0.5u l=3.8u           ; 2 kohm from the shared NB line
+XCnb     NBL   VSS   cap_cmim         w=36u  l=36u                  ; 2 pF, keeps later stages off these sinks
+
 * input DC block and CG sink
 XCin     RFIN  IN    cap_cmim         w=100u l=100u                 ; 15 pF, 4 ohm at 1.7 GHz beside the 50 ohm match
-XMsin    IN    NB    VSS   VSS sg13_lv_nmos w=100u l=0.3u  ng=50    ; 50 NB units, 2.5 mA
+XMsin    IN    NBL   VSS   VSS sg13_lv_nmos w=100u l=0.3u  ng=50    ; 50 NB units, 2.5 mA
 
 * common-gate branch
 XMcg     DCG   GCG   IN    VSS sg13_lv_nmos w=100u l=0.3u  ng=50    ; gm + gmb near 20 mS, the 50 ohm match
@@ -20,17 +24,18 @@ XCcs     IN    GCS   cap_cmim         w=45u  l=45u                  ; 3 pF, 16 n
 XRcsf    VCS   GCS   VSS       rppd         w=0.5u l=10u            ; 5.2 kohm feed from the CS replica
 XMcs     DCS   GCS   VSS   VSS sg13_lv_nmos w=84u  l=0.13u ng=42    ; 42 replica fingers, 20 mS like the CG device
 XRdcs    VDD   DCS   VSS       rppd         w=10u  l=3.5u           ; 100 ohm, same as the CG load
+XCdcs    DCS   VSS   cap_cmim         w=6.2u l=6.2u                 ; 60 fF, brings the CS drain within 1 deg of antiphase
 
 * followers
 XCfp     DCG   GFP   cap_cmim         w=37u  l=37u                  ; 2 pF against 0.1 pF of follower gate
 XRfp     VDD   GFP   VSS       rppd         w=0.5u l=10u            ; 5.2 kohm, 10 ns with the coupler
 XMfp     VDD   GFP   OUTP  VSS sg13_lv_nmos w=300u l=0.13u ng=60    ; 1/gm near 20 ohm, below R/16 with the 5 pF coupler
-XMsp     OUTP  NB    VSS   VSS sg13_lv_nmos w=80u  l=0.3u  ng=40    ; 40 NB units, 2 mA
+XMsp     OUTP  NBL   VSS   VSS sg13_lv_nmos w=80u  l=0.3u  ng=40    ; 40 NB units, 2 mA
 
 XCfn     DCS   GFN   cap_cmim         w=37u  l=37u                  ; matches XCfp
 XRfn     VDD   GFN   VSS       rppd         w=0.5u l=10u            ; matches XRfp
 XMfn     VDD   GFN   OUTN  VSS sg13_lv_nmos w=300u l=0.13u ng=60    ; matches XMfp
-XMsn     OUTN  NB    VSS   VSS sg13_lv_nmos w=80u  l=0.3u  ng=40    ; matches XMsp
+XMsn     OUTN  NBL   VSS   VSS sg13_lv_nmos w=80u  l=0.3u  ng=40    ; matches XMsp
 
 * wire loads
 XWin     IN    VSS   cparasitic c=15f

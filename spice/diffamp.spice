@@ -3,6 +3,12 @@
 * ----------------------------------------------------------------------------
 .subckt diffamp SELP SELN OUT NB VCS VPAIR VDD VSS
 
+* local sink line
+* Sinks and tail take NB through their own RC, so that their drain signals
+* do not reach the balun sinks on the shared NB line.
+XRnb    NB        nbl    VSS  rppd    w=0.5u  l=3.8u                ; 2 kohm from the shared NB line
+XCnb    nbl       VSS           cap_cmim w=36u l=36u                 ; 2 pF
+
 * selector returns
 XRselp  SELP      VSS    VSS  rppd    w=0.5u  l=38u                 ; 20 kohm, keeps SEL nodes at 0 V
 XRseln  SELN      VSS    VSS  rppd    w=0.5u  l=38u                 ; 20 kohm, keeps SEL nodes at 0 V
@@ -14,8 +20,8 @@ XRgp    VDD       gatep  VSS  rppd    w=0.5u  l=48u                 ; 25 kohm, 1
 XRgn    VDD       gaten  VSS  rppd    w=0.5u  l=48u                 ; 25 kohm, 10 ns with the coupler
 XMfp    VDD       gatep  sourcep VSS  sg13_lv_nmos w=40u l=0.13u ng=8   ; 1.5 mA, small Cgd at SEL
 XMfn    VDD       gaten  sourcen VSS  sg13_lv_nmos w=40u l=0.13u ng=8   ; 1.5 mA, small Cgd at SEL
-XMsp    sourcep   NB     VSS  VSS     sg13_lv_nmos w=60u l=0.3u  ng=30  ; 30 NB units, 1.5 mA
-XMsn    sourcen   NB     VSS  VSS     sg13_lv_nmos w=60u l=0.3u  ng=30  ; 30 NB units, 1.5 mA
+XMsp    sourcep   nbl    VSS  VSS     sg13_lv_nmos w=60u l=0.3u  ng=30  ; 30 NB units, 1.5 mA
+XMsn    sourcen   nbl    VSS  VSS     sg13_lv_nmos w=60u l=0.3u  ng=30  ; 30 NB units, 1.5 mA
 
 * pair coupling
 XCpp    sourcep   pairp         cap_cmim w=51u l=51u mm_ok=1         ; 4 pF against the pair gate
@@ -26,7 +32,7 @@ XRpn    VPAIR     pairn  VSS  rppd    w=0.5u  l=7.5u                ; 3.9 kohm, 
 * pair and tail
 XMpp    drainp    pairp  tail VSS     sg13_lv_nmos w=128u l=0.13u ng=16 ; 23 uA/um, the density of the VPAIR replica
 XMpn    drainn    pairn  tail VSS     sg13_lv_nmos w=128u l=0.13u ng=16 ; 23 uA/um, the density of the VPAIR replica
-XMtail  tail      NB     VSS  VSS     sg13_lv_nmos w=240u l=0.3u ng=120 ; 120 NB units, 6 mA
+XMtail  tail      nbl    VSS  VSS     sg13_lv_nmos w=240u l=0.3u ng=120 ; 120 NB units, 6 mA
 
 * loads
 XRlp    VDD       drainp VSS  rppd    w=8u    l=5.1u                ; 167 ohm, 0.5 V drop at 3 mA
