@@ -9,7 +9,7 @@ import numpy as np
 
 from fixture import (BANDS, SYMBOLS, SYMBOL_PERIOD, MeasurementError, circuit,
                      environment, run_ngspice)
-from meas import phase, record, tone
+from meas import figures, record, tone
 import trim
 
 # lead-in symbol 0, then 0, 1, 2, 3 and symbol 0 again
@@ -65,24 +65,16 @@ def run_band(env, band_name, vtune):
 
 
 def judge(band_name, measured):
-    """Step error against the expected symbols, amplitude spread, settling."""
-    phases = [p for _, p in measured]
-    amplitudes = [a for a, _ in measured]
+    """Print each symbol against the one expected there, return the figures."""
+    result = figures.sequence_figures(SEQUENCE, measured)
     for n, (symbol, (amplitude, angle)) in enumerate(zip(SEQUENCE, measured)):
-        offset = phase.wrap_deg(angle - phases[0] - 90 * symbol)
+        offset = result["offsets"][n]
         print(f"{band_name} band symbol {n} ({symbol * 90:3d} deg): "
               f"phase {angle:8.2f} deg, gain {20 * np.log10(amplitude):6.2f} dB, "
               f"off the expected phase by {offset:6.2f} deg")
         if abs(offset) > 45:
             print(f"{band_name} band symbol {n} is not the symbol expected there")
-    steps = [abs(phase.wrap_deg(phases[n + 1] - phases[n] - 90 * (SEQUENCE[n + 1] - SEQUENCE[n])))
-             for n in range(len(SEQUENCE) - 1)]
-    distinct = amplitudes[:4]
-    return {
-        "step":   max(steps),
-        "spread": float(20 * np.log10(max(distinct) / min(distinct))),
-        "settle": abs(phase.wrap_deg(phases[-1] - phases[0])),
-    }
+    return result
 
 
 def main():

@@ -9,7 +9,8 @@ import numpy as np
 
 from fixture import (BANDS, SYMBOLS, VTUNE_UNTUNED, MeasurementError, circuit,
                      environment, run_ngspice)
-from meas import phase, record, search
+from meas import record, search
+from meas.figures import band_figures as figures
 
 COARSE_POINTS = 17
 SEARCH_POINTS = 30
@@ -56,20 +57,6 @@ def evaluate(env, band_name, vtunes, tag):
             ratios.append(data["v(rfout)"] / 0.5)
         results[vtune] = np.array(ratios)
     return results
-
-
-def figures(ratios):
-    """Worst figures over the frequencies of one band at one VTUNE."""
-    phases = np.degrees(np.angle(ratios))
-    amplitudes = np.abs(ratios)
-    columns = range(ratios.shape[1])
-    return {
-        "step":      max(phase.phase_step_error_deg(phases[:, f]) for f in columns),
-        "symbol":    max(phase.symbol_phase_error_deg(phases[:, f]) for f in columns),
-        "imbalance": max(phase.amplitude_imbalance_db(amplitudes[:, f]) for f in columns),
-        "gain":      float(20 * np.log10(amplitudes.min())),
-        "tuning":    float(np.mean([phase.tuning_error_deg(phases[:, f]) for f in columns])),
-    }
 
 
 def tune(env, band_name):
