@@ -5,7 +5,7 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/gleqa.toml
 
-.PHONY: test pytest signoff tran trim crossings clean
+.PHONY: test pytest signoff tran trim crossings plots clean
 
 # unit tests, then every configuration in signoff/
 test: pytest signoff
@@ -38,6 +38,14 @@ crossings:
 	done
 	$(SIGNOFF) sim signoff/crossings.toml p1db --corner slow_hot_low,fast_hot_low \
 	  --samples 0 --at fcar=2.44e9 --out build/crossings/p1db
+
+# datasheet plots, from fresh runs at the three corners
+plots:
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt,slow_cold,fast_hot --samples 0 --out build/plots/trim
+	$(SIGNOFF) sim signoff/crossings.toml trim --corner slow_hot_low --samples 0 --out build/plots/crossings
+	$(SIGNOFF) sim $(CONFIG) p1db --corner tt,slow_cold,fast_hot --samples 0 --at fcar=2.44e9 --out build/plots/p1db
+	$(SIGNOFF) sim $(CONFIG) tran --corner tt --samples 0 --out build/plots/tran
+	python3 doc/plots.py
 
 clean:
 	rm -rf build .pytest_cache
