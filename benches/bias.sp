@@ -11,9 +11,12 @@ Iref   vdd   iref  50u
 
 * pins, symbol 0, high band, no carrier
 Vtune  vtune 0     0.71
-Vband  band  0     {vdd}
-Vi     i     0     {vdd}
-Vq     q     0     0
+Vband  blev  0     {vdd}
+Rband  blev  band  100
+Vi     ilev  0     {vdd}
+Vq     qlev  0     0
+Ri     ilev  i     100
+Rq     qlev  q     100
 Rsrc   rfin  0     50
 Rload  rfout 0     50
 

@@ -33,7 +33,8 @@ loads. No layout has been drawn yet, so no figure comes from an extracted
 netlist, and the model does not exist yet. Each figure was printed by
 `signoff sim signoff/gleqa.toml BENCH --corner CORNER --samples 0`, one bench
 at one corner, and by the whole CI run `signoff run signoff/gleqa.toml`. The
-limits are the specification's.
+limits are the specification's. No two devices of the schematics share
+diffusion, so the kit's device computes every junction from its finger count.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
