@@ -136,5 +136,15 @@ row.
 ## 5. CI
 
 `.ci/run` checks that ngspice, signoff, make and Python are present, installs
-NumPy and pytest, and runs `make test`. The CI duration is recorded here
-after each full run.
+NumPy and pytest, and runs `make test`. Its last full run, on a clean clone
+with an empty HOME on 8 cores, took 3 min 53 s (19 core-minutes). It ended
+with SIGNOFF PASS for `signoff/crossings.toml` and SIGNOFF OPEN for
+`signoff/gleqa.toml`, whose open rows are all on the pending list.
+
+## 6. Layout
+
+The core is not drawn yet. It will be one cell that holds the polyphase
+network, the selector and the routed PH0 to PH270 wires between them, checked
+for DRC and LVS and extracted as one netlist, because the phase wires cross
+to reach eight switches and their capacitance sets the amplitude balance.
+Two cells extracted apart would leave those wires out of both.
