@@ -197,6 +197,6 @@ open. The table gives each run and what it showed.
      - the phase_step row fails with the SELN switch of PH0 on the wrong
        select line
 
-The last full CI run took 3 min 53 s on 8 cores (19 core-minutes), inside
+The last full CI run took 3 min 53 s on 8 cores (about 20 core-minutes), inside
 the budget of R11. Still open: R10 needs the logic in the tran bench and the
 Icarus reset test, and R13 needs the drawn core.

@@ -137,7 +137,7 @@ row.
 
 `.ci/run` checks that ngspice, signoff, make and Python are present, installs
 NumPy and pytest, and runs `make test`. Its last full run, on a clean clone
-with an empty HOME on 8 cores, took 3 min 53 s (19 core-minutes). It ended
+with an empty HOME on 8 cores, took 3 min 53 s (about 20 core-minutes). It ended
 with SIGNOFF PASS for `signoff/crossings.toml` and SIGNOFF OPEN for
 `signoff/gleqa.toml`, whose open rows are all on the pending list.
 
