@@ -23,7 +23,7 @@ XWINN   NETN  VSS   cparasitic c=20f
 * ----------------------------------------------------------------------------
 * Triode NMOS with source and drain at 0 V, so VTUNE is the whole Vgs.
 * L above minimum keeps threshold mismatch near 1 % of R.
-XR0     NETP  VTUNE PH0   VSS sg13_lv_nmos w=2.4u l=0.2u   ; 830 ohm near VTUNE 0.75 V at tt, 0.9 V at ss 85 C
+XR0     NETP  VTUNE PH0   VSS sg13_lv_nmos w=2.4u l=0.2u   ; about 830 ohm at the tt trim of 0.71 V, 0.84 V at ss 85 C 1.08 V
 XR90    NETN  VTUNE PH90  VSS sg13_lv_nmos w=2.4u l=0.2u   ; one size for all four paths
 XR180   NETN  VTUNE PH180 VSS sg13_lv_nmos w=2.4u l=0.2u
 XR270   NETP  VTUNE PH270 VSS sg13_lv_nmos w=2.4u l=0.2u
