@@ -5,7 +5,9 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/gleqa.toml
 
-.PHONY: test pytest signoff tran trim crossings plots clean
+.PHONY: test pytest layout signoff tran trim crossings level plots clean
+
+PYTHON_EXE ?= python3
 
 # unit tests, then every configuration in signoff/
 test: pytest signoff
@@ -13,9 +15,16 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-signoff:
+# drawn core, from its script
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.py
+	@mkdir -p build/layout
+	$(PYTHON_EXE) layout/core.py $@
+
+signoff: layout
 	@status=0; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml|signoff/dev_*) continue;; esac; \
+	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; \
@@ -23,7 +32,8 @@ signoff:
 
 # main job: four symbols at 28 Msym/s in each band, typical corner
 tran:
-	$(SIGNOFF) sim $(CONFIG) tran --corner tt --samples 0
+	$(SIGNOFF) sim $(CONFIG) tran --corner tt --samples 0 --out build/tran
+	@grep -E 'band symbol|band: bracket' build/tran/spec/tran/tt/command.log
 
 trim:
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 0

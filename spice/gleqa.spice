@@ -5,8 +5,7 @@
 .subckt gleqa RFIN RFOUT I Q BAND VTUNE IREF VDD VSS
 Xbias     IREF NB VCG VCS VPAIR VDD VSS                      bias
 Xbalun    RFIN OUTP OUTN NB VCG VCS VDD VSS                  balun
-Xpoly     OUTP OUTN PH0 PH90 PH180 PH270 VTUNE BANDN VSS     polyphase
-Xsel      PH0 PH90 PH180 PH270 SELP SELN S0 S1 S2 S3 VSS     selector
+Xcore     OUTP OUTN SELP SELN S0 S1 S2 S3 VTUNE BANDN VSS    core
 Xdrv      I Q BAND S0 S1 S2 S3 BANDN VDD VSS                 gatedrv
 Xamp      SELP SELN AMPOUT NB VCS VPAIR VDD VSS              diffamp
 Xout      AMPOUT RFOUT NB VDD VSS                            outdrv
