@@ -25,15 +25,4 @@ XN270   PH270 S1  SELN  VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XN0     PH0   S2  SELN  VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XN90    PH90  S3  SELN  VSS sg13_lv_nmos w=4u l=0.13u ng=2
 
-* ----------------------------------------------------------------------------
-* estimated wire loads
-* ----------------------------------------------------------------------------
-* The four phase wires cross to reach two switches each. They are drawn to
-* equal length, so each carries the same estimate.
-XWPH0   PH0   VSS cparasitic c=8f
-XWPH90  PH90  VSS cparasitic c=8f
-XWPH180 PH180 VSS cparasitic c=8f
-XWPH270 PH270 VSS cparasitic c=8f
-XWSELP  SELP  VSS cparasitic c=6f
-XWSELN  SELN  VSS cparasitic c=6f
 .ends selector
