@@ -49,6 +49,21 @@ crossings:
 	$(SIGNOFF) sim signoff/crossings.toml p1db --corner slow_hot_low,fast_hot_low \
 	  --samples 0 --at fcar=2.44e9 --out build/crossings/p1db
 
+# tran sequence against carrier level, outside CI, then its table and plot
+# The three corners of the configuration run at once, one core each, beside
+# fast_cold, which runs its transients three at a time (six cores in all).
+level:
+	@mkdir -p build/level
+	@pids=""; for corner in tt slow_cold fast_hot; do \
+	  $(SIGNOFF) sim $(CONFIG) level --corner $$corner --samples 0 \
+	    --out build/level/$$corner > build/level/$$corner.out 2>&1 & pids="$$pids $$!"; \
+	done; \
+	$(SIGNOFF) sim signoff/crossings.toml level --corner fast_cold --samples 0 \
+	  --out build/level/fast_cold > build/level/fast_cold.out 2>&1 & pids="$$pids $$!"; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in tt slow_cold fast_hot fast_cold; do cat build/level/$$corner.out; done; \
+	python3 doc/level.py || status=1; exit $$status
+
 # datasheet plots, from fresh runs at the three corners
 plots:
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt,slow_cold,fast_hot --samples 0 --out build/plots/trim

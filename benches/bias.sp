@@ -10,7 +10,7 @@ Vdd    vdd   0     {vdd}
 Iref   vdd   iref  50u
 
 * pins, symbol 0, high band, no carrier
-Vtune  vtune 0     0.71
+Vtune  vtune 0     0.64
 Vband  blev  0     {vdd}
 Rband  blev  band  100
 Vi     ilev  0     {vdd}
@@ -29,8 +29,7 @@ Vsout   vdd sout   0
 
 Xbias   iref nb vcg vcs vpair sbias 0                 bias
 Xbalun  rfin outp outn nb vcg vcs sbalun 0            balun
-Xpoly   outp outn ph0 ph90 ph180 ph270 vtune bandn 0  polyphase
-Xsel    ph0 ph90 ph180 ph270 selp seln s0 s1 s2 s3 0  selector
+Xcore   outp outn selp seln s0 s1 s2 s3 vtune bandn 0 core
 Xdrv    i q band s0 s1 s2 s3 bandn sdrv 0             gatedrv
 Xamp    selp seln ampout nb vcs vpair samp 0          diffamp
 Xout    ampout rfout nb sout 0                        outdrv

@@ -23,8 +23,9 @@ BANDS = {
 # Gray map, one row a symbol: (I, Q), output +90 degrees a row
 SYMBOLS = ((1, 0), (1, 1), (0, 1), (0, 0))
 
-# tt band-centre trim, used for every untuned figure
-VTUNE_UNTUNED = 0.71
+# tt band-centre trim on the extracted core (0.636 V and 0.641 V), used for
+# every untuned figure
+VTUNE_UNTUNED = 0.64
 
 SYMBOL_PERIOD = 1 / 28e6
 

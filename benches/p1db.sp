@@ -14,8 +14,9 @@ Vdd    vdd   0     {vdd}
 Iref   vdd   iref  50u
 
 * pins, symbol 0, band from the carrier
-* VTUNE stays at the tt trim because compression hardly depends on it.
-Vtune  vtune 0     0.71
+* VTUNE stays at the tt trim of the extracted core (0.64 V) because
+* compression hardly depends on it.
+Vtune  vtune 0     0.64
 Vband  blev  0     {fcar > 2e9 ? vdd : 0}
 Rband  blev  band  100
 Vi     ilev  0     {vdd}

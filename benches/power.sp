@@ -9,7 +9,7 @@ Vdd    vdd   0     {vdd}
 Iref   vdd   iref  50u
 
 * pins, I at 14 MHz and Q at 7 MHz walk through all four symbols
-Vtune  vtune 0     0.71
+Vtune  vtune 0     0.64
 Vband  blev  0     {vdd}
 Rband  blev  band  100
 Vi     ilev  0     pulse(0 {vdd} 35.7n 100p 100p 35.6n 71.4n)

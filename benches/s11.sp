@@ -9,7 +9,7 @@ Vdd    vdd   0     {vdd}
 Iref   vdd   iref  50u
 
 * pins
-Vtune  vtune 0     0.71
+Vtune  vtune 0     0.64
 Vband  blev  0     0
 Rband  blev  band  100
 Vi     ilev  0     {vdd}

@@ -40,9 +40,11 @@ def windows():
             for n in range(len(SEQUENCE))]
 
 
-def run_band(env, band_name, vtune):
+def run_band(env, band_name, vtune, freq=None, amplitude=SOURCE_AMPLITUDE, name=None):
+    """Phasors of the sequence windows, band centre and -20 dBm unless given."""
     band = BANDS[band_name]
-    freq = band["freqs"][1]
+    freq = band["freqs"][1] if freq is None else freq
+    name = f"tran_{band_name}" if name is None else name
     # one nanosecond past the last window, so that it lies inside the record
     stop = LEAD_IN + len(SEQUENCE) * SYMBOL_PERIOD + 1e-9
     # Steps of at most 1/50 of a carrier cycle. At 1/20, gear integration alone
@@ -50,14 +52,14 @@ def run_band(env, band_name, vtune):
     step = 0.02 / freq
     deck = (f"gleqa tran {band_name} band\n"
             + circuit(env, band["band"], vtune, data_sources(env["vdd"]))
-            + f"Vrf    src   0     sin(0 {SOURCE_AMPLITUDE} {freq})\n"
+            + f"Vrf    src   0     sin(0 {amplitude} {freq})\n"
             + "Rsrc   src   rfin  50\n"
             + ".control\nset wr_singlescale\nset wr_vecnames\n"
             + f"tran 2p {stop:.6e} 0 {step:.4e}\n"
-            + f"wrdata tran_{band_name}.txt v(rfout) v(src)\n"
+            + f"wrdata {name}.txt v(rfout) v(src)\n"
             + ".endc\n.end\n")
-    folder = run_ngspice(env, f"tran_{band_name}", deck)
-    data = record.read_transient(folder / f"tran_{band_name}.txt")
+    folder = run_ngspice(env, name, deck)
+    data = record.read_transient(folder / f"{name}.txt")
     # incident wave is half the open-circuit source
     incident = data["v(src)"] / 2
     return tone.symbol_phasors(data["time"], data["v(rfout)"], incident,

@@ -87,6 +87,45 @@ The first diffamp returned the pair gates through 7.8 kohm behind 4 pF, a
 now 3.9 kohm and 7.8 kohm, 16 ns each, below the 20 ns that the lead-in of
 the transient assumes.
 
+1.7 Phase drift with carrier level
+----------------------------------
+
+The circuit tuned by the small-signal AC search lost phase accuracy as the
+carrier grew: the tran sequence at band centre gave 1.0, 1.9 and 3.8 deg at
+tt for -20, -15 and -10 dBm incident, and the error sat between the symbol
+pairs, already at SELP - SELN. A short ngspice run outside the benches (not
+kept) drove the network and the selector alone from 20 ohm at 2.44 GHz, with
+50 fF on SELP and SELN, and took the phase of PH90 against PH0 at an input
+amplitude of 10 mV and at larger ones. With the landed resistors (W = 2.4 um,
+L = 0.2 um) that phase moved by 2.7, 4.0 and 6.4 deg at 90, 113 and 160 mV at
+tt, and by 3.8, 5.4 and 8.8 deg at slow_cold.
+
+To find the terminal quantity that drives the drift, the gates of the four
+resistors were then held by an ideal source at VTUNE plus the mean of their
+drain and source, so that the common mode of the resistor no longer moved
+Vgs. The drift at tt fell only from 4.0 to 3.0 deg at 113 mV. The drain-source
+swing itself drives it (the lateral field of a short channel), and it is
+worst at the cold corner. Feeding each gate from VTUNE through its own rppd,
+tried in an earlier run of the same kind, gave no gain, because the gate
+capacitance then also bridges the resistor.
+
+The fix is a long channel: W = 6.5 um, L = 0.8 um, sized so that tt tunes
+near 0.64 V and ss, 85 C, 1.08 V, wcs near 0.86 V. Its gate, 62 fF, makes the
+resistor a distributed RC line whose admittance lags by about omega R Cg / 6,
+which cost 1.2 dB of amplitude between the symbol pairs. A 10 fF cap_cmim
+across each resistor, about Cg / 6, cancels that lag; both terms scale with
+omega R, so the cancellation holds in both bands and at every corner. In the
+same run the new network moves by 0.15, 0.35 and 0.89 deg at 90, 113 and
+160 mV at tt, and by 0.46, 0.86 and 1.89 deg at slow_cold.
+
+make level on the schematic then gave a worst phase step error, over the
+six frequencies and the four corners, of 1.86 deg at -12 dBm and 2.20 deg at
+-10 dBm, against the plan's 2.5 deg, and 5.14 deg at -5 dBm (fast_cold,
+2.40 GHz). The carrier range is stated as -30 dBm to -12 dBm. The long
+channel costs gain. The worst-band gain of the trim bench on the extracted
+core is 2.5 dB at tt and 0.2 dB at fast_hot, against 4.6 dB and 2.6 dB for
+the landed circuit on its schematic.
+
 2. Benches and measurement
 ==========================
 
@@ -117,3 +156,120 @@ that signoff sets. It now uses a .tran card and writes the carrier frequency
 into its record. The tran bench first ended exactly at the end of the last
 symbol window, which then lay just outside the record, and it now runs one
 nanosecond longer.
+
+2.4 Pair sums in the low band
+-----------------------------
+
+An early extraction of the drawn core gave 0.55 dB of amplitude imbalance at
+SELP - SELN in the low band at tt, against 0.07 dB on the schematic, while the
+three pair sums that the layout is drawn to (Gleqa architecture, section 6),
+to ground, to the opposite bus and to its bank nets, differed by at most 2.4
+fF. Those sums describe the high band, in which the bank nets follow their
+bus. In the low band each bank switch ties its bank net to its phase node, so
+a capacitor between the two halves of one pair (PH0 or BK0 against PH180 or
+BK180) loads that pair alone. With the eight such couplings taken out of the
+extracted netlist, the low-band imbalance fell to 0.20 dB. With only the two
+between phase nodes taken out, it stayed at 0.52 dB. In that extraction the
+coupling within the pairs, bank nets included, was 9.4 fF for PH0 and PH180
+against 14.6 fF for PH90 and PH270. The core bench now also prints the
+coupling within each pair and the low-band sums (cap_lo_*), in which each bank
+net counts as part of its phase node.
+
+2.5 Bias deck left behind by the core cell
+------------------------------------------
+
+When the top cell went over to the core cell, the bias deck still
+instantiated polyphase and selector by name. No row reads the bias deck, so
+signoff run never simulates it, and the first make crossings after the change
+stopped with "unknown subckt ... polyphase". The deck now instantiates core.
+
+3. Layout
+=========
+
+Every failure below was met on the drawn core (layout/core.py) with
+``signoff run signoff/core.toml --only drc,lvs,pex`` and ``signoff extract
+signoff/core.toml core``. LVS was run on a copy of the project whose
+polyphase and selector schematics had their estimated wire loads removed,
+because LVS refuses a schematic that still holds them ("the schematic holds
+ideal elements"). Each note gives the case, its cause and the fix that is now
+in the script.
+
+3.1 Shielded lanes
+------------------
+
+The first array ran every bottom-plate lane between VSS shields 0.3 um away,
+and the collector lines between VSS lines. The extraction gave 69 fF from each
+phase node to VSS and 27 fF on SELP and SELN, against the schematic's
+estimates of 8 fF and 6 fF, because sidewall capacitance at that spacing
+dominates. The shields are gone, the lanes of a channel sit 1.2 um apart, and
+the bank lanes run on Metal2 under the Metal4 phase lanes. Each phase node now
+has 14 fF to VSS and 28 fF in all, and SELP and SELN have 3.4 fF to VSS and
+9.7 fF in all.
+
+3.2 Substrate ties
+------------------
+
+Two ptap1 PCells that overlapped at a corner merged their contacts into shapes
+that the kit's deck reads as contact bars (CntB.a, CntB.b, CntB.b2, CntB.h1).
+Where the mirrored ptap1 columns met at y = 0, their Metal1 left a notch under
+0.18 um (M1.b). The ties now abut and are joined on Metal1.
+
+3.3 Lane beyond its collector line
+----------------------------------
+
+A bank lane in an outer channel ended beyond the end of its collector line.
+Its via pad was left alone (M3.d), and the bank net split in two, which LVS
+reported as extra cap_cmim devices and unmatched NETP and NETN nets. Bank lanes
+that were first moved to Metal3 crossed the other bank's collector line on the
+same metal and shorted BK0 to BK180. The bank lanes run on Metal2, and every
+collector line reaches all of its lanes.
+
+3.4 Floating dummy ring
+-----------------------
+
+After one edit, the tie from the dummy ring to the substrate ties fell out of
+the mirrored group. DRC and LVS still passed, since LVS drops a dummy whose two
+plates are shorted whatever net they sit on, but each phase node lost 1.5 fF
+to VSS in the extraction. The tie is back in the group of four mirrors, and
+the extracted VSS totals were compared after every later change.
+
+3.5 Pair sums
+-------------
+
+Equal lane lengths alone left the sums of the Gleqa architecture, section 6,
+up to 0.6 fF apart, and the low-band sums, in which each bank net counts as
+part of its phase node, 2.1 fF apart to ground. The bank pairs break the
+mirror that maps the 0 pair onto the 90 pair, and the tuned resistors of 90
+and 270, with their bridging capacitors, couple their phase node to the
+opposite bus through their own strips and plate edges. The bridging
+capacitor's top plate, which first left over its own bottom plate on
+TopMetal1, now leaves on TopMetal2, which took 0.13 fF off that coupling.
+Four matching lengths in the script were then set from a few extractions: the
+lower end of the short BK0 lane (BK0_FROM), the lower end of the PH0 lane in
+channel 2 (PH0_FROM), a Metal5 finger of the top NETP and NETN quadrants over
+the 180 and 0 lanes (FINGER) and a Metal3 branch of the 90 and 270 banks under
+those lanes (CROSS_PIECE). They hold for RES_W = 6.5 um, RES_L = 0.8 um and
+the 2.53 um bridge, and must be set again when those sizes change.
+
+The extracted sums (fF) are listed below, pair 0 being PH0 with PH180.
+
+======================================  ========  =========  ======
+Sum                                     pair 0    pair 90    diff
+======================================  ========  =========  ======
+to VSS                                  28.261    28.271     -0.011
+to the opposite bus                     1.549     1.549      0.000
+to the opposite bank nets               2.091     2.064      0.028
+within the pair                         2.214     2.218      -0.004
+low band, to VSS                        46.932    46.921     0.011
+low band, to the opposite bus           1.769     1.765      0.005
+low band, within the pair               6.708     6.735      -0.027
+======================================  ========  =========  ======
+
+3.6 Resistor bodies in the extraction
+-------------------------------------
+
+The extraction gives each rppd body a node of its own, which signoff ties to
+ground through 1e15 ohm (Rfloat). For a bank return the node has 5.4 fF to
+VSS. The kit's Magic extraction rules say that resistor types should be kept
+out of the parasitic extraction. The node carries no signal and is left as it
+is.

@@ -45,6 +45,25 @@ def read_ac(path):
 
 # -- Table parsing ------------------------------------------------------------
 
+def core_netlist(folder):
+    """Which netlist of the core a signoff run simulated, from its netlists folder.
+
+    signoff names a schematic netlist CELL.schematic.spice and an extracted
+    one CELL.spice. A folder with no netlist of the core, or with both kinds,
+    fails.
+    """
+    folder = Path(folder)
+    cores = sorted(path.name for path in folder.glob("core.*spice"))
+    if not cores:
+        raise MeasurementError(f"{folder} holds no netlist of the core")
+    schematic = [name for name in cores if name.endswith(".schematic.spice")]
+    if len(schematic) == len(cores):
+        return "schematic"
+    if schematic:
+        raise MeasurementError(f"{folder} holds both a schematic and another netlist of the core: {cores}")
+    return "extracted core"
+
+
 def _read_table(path, scale, minimum_rows):
     path = Path(path)
     try:

@@ -15,18 +15,30 @@ XCINP   INP   NETP  cap_cmim w=57.7u l=57.7u               ; 5 pF, |Zs| below R/
 XCINN   INN   NETN  cap_cmim w=57.7u l=57.7u               ; matches XCINP
 XRRETP  NETP  VSS   VSS rppd w=0.5u l=3.8u                 ; 2 kohm return, 10 ns with the coupler
 XRRETN  NETN  VSS   VSS rppd w=0.5u l=3.8u                 ; matches XRRETP
-XWINP   NETP  VSS   cparasitic c=20f                       ; input bus to four branches
-XWINN   NETN  VSS   cparasitic c=20f
 
 * ----------------------------------------------------------------------------
 * branch resistors
 * ----------------------------------------------------------------------------
 * Triode NMOS with source and drain at 0 V, so VTUNE is the whole Vgs.
-* L above minimum keeps threshold mismatch near 1 % of R.
-XR0     NETP  VTUNE PH0   VSS sg13_lv_nmos w=2.4u l=0.2u   ; about 830 ohm at the tt trim of 0.71 V, 0.84 V at ss 85 C 1.08 V
-XR90    NETN  VTUNE PH90  VSS sg13_lv_nmos w=2.4u l=0.2u   ; one size for all four paths
-XR180   NETN  VTUNE PH180 VSS sg13_lv_nmos w=2.4u l=0.2u
-XR270   NETP  VTUNE PH270 VSS sg13_lv_nmos w=2.4u l=0.2u
+* The resistance rises with the drain-source swing (lateral field), which
+* detunes the network at large carrier levels. A long channel holds that
+* drift to about a quarter of what L = 0.2 um gives.
+XR0     NETP  VTUNE PH0   VSS sg13_lv_nmos w=6.5u l=0.8u   ; L 0.8 um for the level drift, W for 0.64 V at tt and 0.86 V at ss 85 C 1.08 V
+XR90    NETN  VTUNE PH90  VSS sg13_lv_nmos w=6.5u l=0.8u   ; one size for all four paths
+XR180   NETN  VTUNE PH180 VSS sg13_lv_nmos w=6.5u l=0.8u
+XR270   NETP  VTUNE PH270 VSS sg13_lv_nmos w=6.5u l=0.8u
+
+* ----------------------------------------------------------------------------
+* bridging capacitors
+* ----------------------------------------------------------------------------
+* The long channel is a distributed RC line, whose admittance lags by about
+* omega R Cg / 6 and costs 1.2 dB between the symbol pairs. A capacitor of
+* about Cg / 6 across each resistor cancels the lag. Both terms scale with
+* omega R, so the cancellation holds in both bands and at every corner.
+XCP0    NETP  PH0   cap_cmim w=2.53u l=2.53u mm_ok=1       ; 10 fF, a sixth of the 62 fF gate
+XCP90   NETN  PH90  cap_cmim w=2.53u l=2.53u mm_ok=1
+XCP180  NETN  PH180 cap_cmim w=2.53u l=2.53u mm_ok=1
+XCP270  NETP  PH270 cap_cmim w=2.53u l=2.53u mm_ok=1
 
 * ----------------------------------------------------------------------------
 * branch capacitors, five 15.9 fF units each

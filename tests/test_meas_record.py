@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from meas import MeasurementError
-from meas.record import read_ac, read_transient
+from meas.record import core_netlist, read_ac, read_transient
 
 # Both good cases come from a 1 kohm, 100 pF low-pass driven at v(a).
 RC        = 1e-7
@@ -64,3 +64,35 @@ def test_wrong_scale_fails(cases):
         read_ac(cases / "tran_rc.txt")
     with pytest.raises(MeasurementError, match="scale"):
         read_transient(cases / "ac_rc.txt")
+
+
+# -- Which netlist of the core ----------------------------------------------
+
+def _netlists(tmp_path, *names):
+    for name in names:
+        (tmp_path / name).write_text("* netlist\n")
+    return tmp_path
+
+
+def test_core_netlist_schematic(tmp_path):
+    folder = _netlists(tmp_path, "core.schematic.spice", "bias.schematic.spice")
+    assert core_netlist(folder) == "schematic"
+
+
+def test_core_netlist_extracted(tmp_path):
+    folder = _netlists(tmp_path, "core.spice", "bias.schematic.spice")
+    assert core_netlist(folder) == "extracted core"
+
+
+def test_core_netlist_both_kinds_fail(tmp_path):
+    folder = _netlists(tmp_path, "core.spice", "core.schematic.spice")
+    with pytest.raises(MeasurementError, match="both"):
+        core_netlist(folder)
+
+
+def test_core_netlist_missing_fails(tmp_path):
+    folder = _netlists(tmp_path, "bias.schematic.spice")
+    with pytest.raises(MeasurementError, match="no netlist of the core"):
+        core_netlist(folder)
+    with pytest.raises(MeasurementError):
+        core_netlist(tmp_path / "absent")
