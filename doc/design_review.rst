@@ -11,7 +11,8 @@ Gleqa design review
 
 The block plan was reviewed before design work by reading and hand
 calculation against the requirements. No circuit was simulated in the review.
-A second reading later added cases R12 and R13, and R14 reviews a change
+A second reading of the plan added cases R12 and R13. A review of the first
+circuit and of the changed plan added R14 to R25, and R26 reviews a change
 made during design. Every finding below was fixed
 in the plan or in the circuit without easing any requirement. The last column
 names the bench or run that covers the finding, and section 3 states which of
@@ -89,9 +90,10 @@ The table lists each failing case, its severity and its fix.
      - moderate
      - Resistor width set from the kit's triode characteristic at five
        corners. The plan's 0.85 V at tt is not kept, because it put the slow,
-       hot, low-supply part at 0.99 V (R12). At 2.4 um tt tunes at 0.71 V and
-       slow_cold at 0.77 V, where the error moves 2.4 deg for 10 mV against
-       2.0 deg at tt, so the steepness that the case feared does not occur.
+       hot, low-supply part at 0.99 V (R12). With the long channel of R14
+       (W = 6.5 um, L = 0.8 um) every locked corner tunes between 0.63 V and
+       0.65 V on the extracted core, so the steepness that the case feared
+       does not occur.
      - vtune_lo_v and vtune_hi_v printed by the trim bench at every corner;
        the coarse sweep printed by every trim run
    * - R9
@@ -118,9 +120,10 @@ The table lists each failing case, its severity and its fix.
        above VDD if tt is tuned at 0.85 V, and no sign-off corner is slow and
        hot at low supply.
      - serious
-     - Resistors widened from 1.8 um to 2.4 um, so that tt tunes near 0.71 V
-       and ss, 85 C, 1.08 V, wcs tunes near 0.84 V, 0.24 V below VDD. The
-       same point is the corner slow_hot_low of the crossings configuration.
+     - Resistors widened from 1.8 um to 2.4 um, and later set to 6.5 um by
+       0.8 um (R14), so that tt tunes near 0.64 V and ss, 85 C, 1.08 V, wcs
+       tunes at 0.86 V, 0.22 V below VDD. The same point is the corner
+       slow_hot_low of the crossings configuration.
      - row phase_step_slow_hot_low of the crossings configuration, run in CI;
        the trim bench fails when the optimum comes within one coarse step of
        VDD
@@ -131,8 +134,113 @@ The table lists each failing case, its severity and its fix.
      - serious
      - The drawn core is one cell holding the network, the selector and the
        routed phase wires, extracted as one netlist.
-     - not built: the layout is on the pending list
+     - signoff run of the core configuration (DRC, LVS, extraction, core
+       row); every row of the whole circuit on the extracted core
    * - R14
+     - The circuit tuned at small signal loses phase accuracy as the carrier
+       grows. The tran sequence at band centre gave 1.0, 1.9 and 3.8 deg at
+       tt for -20, -15 and -10 dBm incident, and 5.6 deg at slow_cold at
+       -10 dBm. The error sits between the symbol pairs and is already
+       present at SELP - SELN.
+     - serious
+     - The README states the carrier range, -30 dBm to -12 dBm. The tuned
+       resistors were changed to a long channel with a bridging capacitor,
+       so that the phase budget holds up to the top of that range (design
+       note 1.7).
+     - make level on the schematic and on the extracted core; row
+       phase_step_top_level in CI
+   * - R15
+     - The sign-off loop of the Makefile skipped configurations named
+       dev_*, so such a file would never run in CI.
+     - minor
+     - The exclusion was removed. Every configuration in signoff/ except the
+       included limits file runs.
+     - the CI log lists every configuration it runs
+   * - R16
+     - A model transition time taken from 90 deg steps alone understates EVM
+       and the spectrum, because PRBS-9 data also steps by 180 deg.
+     - moderate
+     - The model bench measures 90 deg and 180 deg steps at each corner.
+     - open: the model bench is not built
+   * - R17
+     - The mismatch run reported phase only, which the symmetric selector and
+       the trim make nearly immune. Mismatch moves the untrimmed amplitude
+       balance instead.
+     - minor
+     - The results give the worst amplitude imbalance of the mismatch run
+       beside its phase.
+     - trim bench of each of the 30 samples in CI; worst amplitude
+       imbalance in the README results
+   * - R18
+     - The level run covered only band centre in 5 dB steps, so the top of
+       the range at the low band edge, where the drift and the band edge
+       were expected to add, was never run, nor the part with the least
+       resistor overdrive.
+     - serious
+     - The level run covers -12 dBm, the centre and both edges of each band,
+       and ff, -40 C, bcs. A CI row holds the top of the range.
+     - make level; row phase_step_top_level
+   * - R19
+     - A series rppd part of the branch resistor moves with the capacitors at
+       the passive corners, raising VTUNE at ss, 85 C, 1.08 V, wcs towards
+       VDD, and its middle node adds capacitance that unbalances the pairs.
+     - serious
+     - A short run found the terminal quantity that drives the drift before
+       a remedy was chosen (design note 1.7). VTUNE stays at least 135 mV
+       below VDD at every corner and crossing.
+     - design note 1.7; trim at every corner and crossing; amplitude row
+   * - R20
+     - A PRBS-9 generator reset to zero stays at zero and passes every row,
+       and one bit on both pins sends only two symbols.
+     - serious
+     - Reset to all ones, two bits a clock, a bench with an independent
+       model that counts symbols and transitions, and an EVM measurement
+       that fails a record with a symbol missing.
+     - open: the logic and the EVM measurement are not built
+   * - R21
+     - A model whose phase does not move with carrier level cannot agree
+       with the transistors at the top of the range.
+     - serious
+     - The model takes the phase of each symbol pair against level from
+       stepped-amplitude transients, and agreement is taken at the nominal
+       level and at the top of the range.
+     - open: the model bench is not built
+   * - R22
+     - The network has only two-fold symmetry, so a rotationally symmetric
+       placement balances within a pair and leaves the pair sums free. One
+       fF to ground on one pair costs about 0.05 dB, one fF to the opposite
+       bus about 0.1 dB.
+     - moderate
+     - The balance is written as equalities of extracted capacitances and
+       printed from the extracted netlist. Bottom plates run in the
+       channels.
+     - core bench on the extracted core prints the sums; amplitude row on
+       the extracted core
+   * - R23
+     - If the top cell still instantiated polyphase and selector, the
+       extracted core would never be simulated.
+     - moderate
+     - The top cell instantiates core, and every configuration that
+       simulates the top cell gives core its layout key.
+     - netlist column of each row in the sign-off report
+   * - R24
+     - The select lines pass through an all-high or all-low state for an
+       inverter delay at 180 deg steps, so one transition time describes
+       neither kind.
+     - moderate
+     - The model measures the transition for +90, -90 and both 180 deg
+       steps.
+     - open: the model bench is not built
+   * - R25
+     - Minor cases: EVM normalisation (power, not least squares), the CI
+       budget of about 20 minutes once every fault reruns its rows, and the
+       selector comment, which named the SEL side as the shared diffusion
+       where the kit gives terminal d, the PH side, the middle diffusion.
+     - minor
+     - The plan names a power normalisation. The selector comment says that
+       the PH side sits on the middle diffusion, and the layout draws it so.
+     - EVM open with the model; LVS of the core; CI duration in the README
+   * - R26
      - Later change: the chain as built gave -4.6 dB at tt and an output
        P1dB of -8.4 dBm at 2.44 GHz, with the CG device compressing first.
        A second gain stage was added. Its case at slow_cold, 1.08 V: the CS
@@ -146,12 +254,14 @@ The table lists each failing case, its severity and its fix.
      - gain and p1db rows at every corner; power row at tt; sink margins
        printed by the p1db bench
 
+
 3. Runs
 =======
 
-The runs below were made on the schematic with estimated wire loads. No
-layout, extraction, model or logic exists yet, so the rows that need them are
-open. The table gives each run and what it showed.
+The runs below were made on the extracted core with the long-channel network
+of R14, and on the schematics of the blocks that are not drawn, except where
+the table says otherwise. The model and the logic do not exist yet, so their
+rows are open. The table gives each run and what it showed.
 
 .. list-table::
    :header-rows: 1
@@ -162,41 +272,47 @@ open. The table gives each run and what it showed.
      - Result
    * - trim bench
      - tt, slow_cold, fast_hot
-     - phase step 1.15, 1.57 and 1.51 deg after tuning, amplitude imbalance
-       at most 0.40 dB, gain at least 2.6 dB; the optimum lies inside the
-       range at every corner (R2, R3, R7, R8)
+     - phase step 1.41, 1.39 and 1.80 deg after tuning, amplitude imbalance
+       at most 0.41 dB, gain at least 0.23 dB; VTUNE 0.63 V to 0.65 V
+       (R2, R3, R7, R8)
    * - trim bench, 30 fixed-seed mismatch samples
      - tt
-     - worst symbol phase error 0.87 deg (phase_mismatch row)
+     - worst symbol phase error 1.24 deg, worst amplitude imbalance 0.32 dB
+       (R17)
    * - p1db bench at 1.73 GHz and 2.44 GHz
      - tt, slow_cold, fast_hot
-     - op1db at least -3.7 dBm; at slow_cold the output sink margin at
-       compression is 5 mV and the CG swing is 1.0 times its bias (R1, R5,
-       R6, R14)
-   * - bias bench
+     - op1db at least -3.9 dBm (R1, R5, R6, R26)
+   * - tran bench at -20 dBm
      - tt, slow_cold, fast_hot
-     - stage currents within -14 % and +11 % of tt (R4)
-   * - tran bench
+     - step error 0.76, 0.69 and 1.12 deg, each symbol checked against the
+       one expected in its window (R9, R10 in part)
+   * - level_top bench at -12 dBm, both edges of each band
      - tt, slow_cold, fast_hot
-     - step error 1.01, 1.65 and 1.16 deg, each symbol within 2 deg of the
-       one expected in its window, settle_deg below 0.002 deg (R9, R10 in
-       part)
+     - step error 1.77, 1.95 and 2.14 deg (R14, R18)
+   * - make level, seven levels, six frequencies
+     - tt, slow_cold, fast_hot, fast_cold
+     - on the schematic, worst step error 1.86 deg at -12 dBm and 5.14 deg at
+       -5 dBm; on the extracted core, 2.14 deg at -12 dBm and 5.90 deg at -5 dBm (R14,
+       R18)
    * - s11 and power decks
      - s11 at tt, slow_cold, fast_hot; power at tt
-     - s11 at most -13.4 dB; power 35.9 mW
-   * - trim bench at the crossings
+     - s11 at most -13.4 dB; power 35.8 mW
+   * - make crossings (trim, bias and p1db)
      - slow_hot_low, fast_hot_low, ss with bcs passives, ff with wcs passives
-     - phase step at most 1.3 deg, VTUNE from 0.65 V to 0.84 V (R12); gain
-       falls to 0.0 dB at ff, 85 C, 1.08 V, below the +3 dB budget but far
-       above the -10 dB limit
-   * - p1db bench at 2.44 GHz at the crossings
-     - slow_hot_low, fast_hot_low
-     - op1db -5.4 dBm and -5.2 dBm, with the CG device compressing first
-   * - planted fault selector_gate_slip
-     - every corner of the phase_step row (in CI)
-     - the phase_step row fails with the SELN switch of PH0 on the wrong
-       select line
+     - phase step at most 1.54 deg, VTUNE from 0.62 V to 0.863 V (R12, R19);
+       gain -2.4 dB at ff, 85 C, 1.08 V; op1db -5.9 and -6.2 dBm at the two
+       hot, low-supply crossings
+   * - network and selector alone, stepped level (not kept)
+     - tt, slow_cold
+     - drift driven by the drain-source swing, not the common mode (R19,
+       design note 1.7)
+   * - signoff run of the core configuration
+     - tt, slow_cold, fast_hot
+     - DRC clean, LVS matched, core phase step at most 1.25 deg, pair sums
+       within 0.03 fF (R13, R22, R23, R25)
+   * - planted faults core_unit_wrong_node and selector_gate_slip
+     - the core configuration, in CI
+     - both caught by LVS
 
-The last full CI run took 3 min 53 s on 8 cores (about 20 core-minutes), inside
-the budget of R11. Still open: R10 needs the logic in the tran bench and the
-Icarus reset test, and R13 needs the drawn core.
+The duration of the last full CI run is given in the README. Still open: R10 needs the logic in the tran bench and the Icarus reset
+test, and R16, R20, R21 and R24 need the model and the logic.

@@ -28,50 +28,107 @@ SELP/SELN -||- SF -||- diff pair --||- CS gain stage -||- SF -||- RFOUT (50 ohm)
 
 ## 1. Results
 
-Every figure below is from transistors on the schematic with estimated wire
-loads. No layout has been drawn yet, so no figure comes from an extracted
-netlist, and the model does not exist yet. Each figure was printed by
-`signoff sim signoff/gleqa.toml BENCH --corner CORNER --samples 0`, one bench
-at one corner, and by the whole CI run `signoff run signoff/gleqa.toml`. The
-limits are the specification's. No two devices of the schematics share
-diffusion, so the kit's device computes every junction from its finger count.
+Every transistor figure below comes from the drawn core extracted with its
+capacitance (`core`, the polyphase network, the selector and the phase wires
+between them) and from the schematics of the blocks that are not drawn (bias,
+balun, gatedrv, diffamp, outdrv). They were printed by one run of `signoff
+run signoff/gleqa.toml` on this tree on 2026-12-23, the run that CI makes.
+The limits are the specification's, except the last row, which is the
+project's own row on the carrier range (section 1.1). The model does not
+exist yet.
 
-| Figure | Limit | tt | slow_cold | fast_hot | Bench |
-|---|---|---|---|---|---|
-| Phase step error after tuning, worst band (deg) | at most 5 | 1.15 | 1.57 | 1.51 | trim |
-| Phase step error untuned, VTUNE 0.71 V (deg) | printed | 1.63 | 17.99 | 10.65 | trim |
-| Symbol phase error after tuning (deg) | printed | 0.59 | 0.80 | 0.96 | trim |
-| Amplitude imbalance after tuning (dB) | at most 1 | 0.33 | 0.40 | 0.39 | trim |
-| Gain, carrier to 50 ohm, worst band (dB) | at least -10 | 4.61 | 6.49 | 2.63 | trim |
-| VTUNE, low band / high band (V) | 0 to VDD | 0.711 / 0.713 | 0.770 / 0.772 | 0.653 / 0.655 | trim |
-| Output P1dB at 1.73 GHz / 2.44 GHz (dBm) | at least -8 | -2.66 / -2.61 | -3.54 / -3.69 | -1.59 / -1.71 | p1db |
-| S11 over both bands (dB) | at most -7 | -13.6 | -13.4 | -13.5 | s11 |
-| Power, worst band (mW) | at most 40 | 35.9 | | | power |
-| Four-symbol transient, worst step error (deg) | at most 5 | 1.01 | 1.65 | 1.16 | tran |
-| Four-symbol transient, amplitude spread (dB) | printed | 0.31 | 0.35 | 0.38 | tran |
+| Figure | Limit | tt | slow_cold | fast_hot | Bench | Source |
+|---|---|---|---|---|---|---|
+| Phase step error after tuning, worst band (deg) | at most 5 | 1.41 | 1.39 | 1.80 | trim | extracted core |
+| Phase step error untuned, VTUNE 0.64 V (deg) | printed | 1.94 | 3.21 | 2.54 | trim | extracted core |
+| Symbol phase error after tuning (deg) | printed | 0.81 | 0.83 | 1.24 | trim | extracted core |
+| Amplitude imbalance after tuning (dB) | at most 1 | 0.28 | 0.41 | 0.33 | trim | extracted core |
+| Gain, carrier to 50 ohm, worst band (dB) | at least -10 | 2.49 | 4.58 | 0.23 | trim | extracted core |
+| VTUNE, low band / high band (V) | 0 to VDD | 0.636 / 0.641 | 0.631 / 0.635 | 0.641 / 0.647 | trim | extracted core |
+| Output P1dB at 1.73 GHz / 2.44 GHz (dBm) | at least -8 | -2.45 / -2.97 | -3.55 / -3.86 | -1.51 / -2.67 | p1db | extracted core |
+| S11 over both bands (dB) | at most -7 | -13.6 | -13.4 | -13.5 | s11 | extracted core |
+| Power, worst band (mW) | at most 40 | 35.8 | | | power | extracted core |
+| Four-symbol transient at -20 dBm, worst step error (deg) | at most 5 | 0.76 | 0.69 | 1.12 | tran | extracted core |
+| Four-symbol transient at -20 dBm, amplitude spread (dB) | printed | 0.28 | 0.39 | 0.33 | tran | extracted core |
+| Four-symbol transient at -12 dBm, band edges, worst step error (deg) | at most 5 (project row) | 1.77 | 1.95 | 2.14 | level_top | extracted core |
 
 The mismatch run of 30 fixed-seed samples at tt, each tuned by its own
-search, gives a worst symbol phase error of 0.87 deg against the
-specification's 6 deg (`signoff sim signoff/gleqa.toml trim --corner tt
---samples 30`). The corners are tt (1.2 V, 27 C), slow_cold (ss, wcs
-passives, 1.08 V, -40 C) and fast_hot (ff, bcs passives, 1.32 V, 85 C).
+search, gives a worst symbol phase error of 1.24 deg (sample 16) against the
+specification's 6 deg, and a worst amplitude imbalance of 0.32 dB (sample 4)
+against 1 dB, from the same run. The corners are tt (1.2 V, 27 C), slow_cold
+(ss, wcs passives, 1.08 V, -40 C) and fast_hot (ff, bcs passives, 1.32 V,
+85 C).
+
+The gain at fast_hot, 0.23 dB, is below the plan's budget of +3 dB but far
+above the specification's -10 dB; the long resistor channels that hold the
+phase against carrier level cost about 2 dB of gain (doc/design_notes.rst,
+note 1.7).
+
+`make crossings`, run once on the extracted core, gives at the corner
+crossings outside the locked corners (ss and ff at 85 C and 1.08 V with their
+own passives, ss with bcs and ff with wcs passives, each at 1.2 V, 27 C): a
+phase step error after tuning of at most 1.54 deg, VTUNE from 0.62 V to
+0.863 V (0.22 V below VDD at ss, 85 C, 1.08 V), a gain of -2.4 dB at ff,
+85 C, 1.08 V, and an output P1dB of -5.9 and -6.2 dBm at 2.44 GHz at the two
+hot, low-supply crossings.
+
+The core alone (`signoff run signoff/core.toml`, driven through the source
+impedance of the balun followers and loaded by the SEL followers) has a
+phase step error of 1.23, 1.22 and 1.25 deg and an amplitude imbalance of
+0.26, 0.40 and 0.27 dB at tt, slow_cold and fast_hot, from its extraction.
+
+### 1.1 Carrier range
+
+The stated carrier input range is -30 dBm to -12 dBm incident, with the
+nominal level -20 dBm, at which the tran bench runs. `make level` runs the
+tran sequence at seven levels, at the low edge, centre and high edge of each
+band, at tt, slow_cold, fast_hot and fast_cold (ff, bcs passives, 1.32 V,
+-40 C), each corner tuned by its own search. The table gives the worst phase
+step error over the six frequencies and the four corners at each level, from
+two make level runs on 2026-12-23, one on the schematic and one on the
+extracted core.
+
+| Incident level (dBm) | Schematic, worst step error (deg) | Extracted core, worst step error (deg) |
+|---|---|---|
+| -30 | 1.87 (slow_cold, 2.48 GHz) | 2.08 (fast_hot, 1.76 GHz) |
+| -25 | 1.86 (slow_cold, 2.48 GHz) | 2.08 (fast_hot, 1.76 GHz) |
+| -20 | 1.83 (slow_cold, 2.48 GHz) | 2.09 (fast_hot, 1.76 GHz) |
+| -15 | 1.83 (fast_hot, 1.76 GHz) | 2.11 (fast_hot, 1.76 GHz) |
+| -12 | 1.86 (fast_hot, 1.76 GHz) | 2.14 (fast_hot, 1.76 GHz) |
+| -10 | 2.20 (slow_cold, 1.76 GHz) | 2.32 (fast_cold, 2.40 GHz) |
+| -5 | 5.14 (fast_cold, 2.40 GHz) | 5.90 (fast_cold, 2.40 GHz) |
+
+The plan's 2.5 deg holds from -30 dBm to -10 dBm at every corner and
+frequency on both netlists. At -5 dBm, above the stated range, fast_cold
+reaches 5.90 deg at 2.40 GHz on the extracted core, past the specification's
+5 deg.
+
+The full tables, with the frequency, symbol error, amplitude spread and gain
+of each worst case, are doc/level_table_schematic.rst and
+doc/level_table_extracted.rst, each generated by doc/level.py from the make
+level run that it names.
+
+![Phase step error against carrier level](doc/figures/level_extracted.png)
+
+### 1.2 Plots
 
 The plots below are generated by doc/plots.py from the runs that `make
-plots` makes, on the schematic with estimated wire loads. The first is the
-coarse VTUNE sweep of the trim bench in the low band (tt, slow_cold and
-fast_hot from `signoff/gleqa.toml`, slow_hot_low from `signoff/crossings.toml`),
-the second the stepped-amplitude p1db run at 2.44 GHz, and the third the four
-symbols of the tran bench at tt, each against the first symbol.
+plots` makes, on the extracted core. The first is the coarse VTUNE sweep of
+the trim bench in the low band (tt, slow_cold and fast_hot from
+`signoff/gleqa.toml`, slow_hot_low from `signoff/crossings.toml`), the second
+the stepped-amplitude p1db run at 2.44 GHz, and the third the four symbols of
+the tran bench at tt, each against the first symbol.
 
 ![VTUNE sweep](doc/figures/vtune_sweep.png)
 ![Compression at 2.44 GHz](doc/figures/p1db.png)
 ![Transient symbols at tt](doc/figures/constellation.png)
 
-Not built yet, and listed in `signoff/pending`: the drawn core with its
-extraction, the real-number model with its agreement, carrier rejection and
-EVM rows, the symbol logic with its bench and flow, and three of the four
-planted faults. The verdict of `signoff run signoff/gleqa.toml` is therefore
-SIGNOFF OPEN, which is not a sign-off.
+Not built yet, and listed in `signoff/pending`: the real-number model with
+its agreement, carrier rejection and EVM rows, the symbol logic with its
+bench and flow, and the planted model and logic faults. The verdict of
+`signoff run signoff/gleqa.toml` is therefore SIGNOFF OPEN, which is not a
+sign-off. `signoff run signoff/core.toml` and `signoff run
+signoff/crossings.toml` end in SIGNOFF PASS.
 
 ## 2. Use
 
@@ -86,9 +143,11 @@ configuration in `signoff/`. CI runs them through `.ci/run`:
 
     make test
 
-`make trim` runs the VTUNE search alone at tt, `make crossings` runs the
-shortest benches once at the corner crossings outside CI, and `make plots`
-renews the plots (it needs matplotlib).
+`make trim` runs the VTUNE search alone at tt, `make layout` draws the core
+into build/layout/core.gds, `make crossings` runs the shortest benches once
+at the corner crossings outside CI, `make level` runs the tran sequence
+against carrier level (about an hour on six cores) and writes its table and
+plot, and `make plots` renews the other plots. The last two need matplotlib.
 
 The project needs these tools:
 
@@ -97,6 +156,9 @@ The project needs these tools:
   pending list.
 - ngspice 45 with the OSDI models of the IHP SG13G2 kit under `$PDK_ROOT`.
 - Python 3.11 with NumPy and pytest, which `.ci/run` installs.
+- KLayout's Python module in `$PYTHON_EXE`, with the kit's SG13_dev PCells,
+  for the layout script, and Magic and Netgen for the extraction and LVS
+  that signoff runs.
 
 ## 3. Pins
 
@@ -126,12 +188,13 @@ row.
 
 | Path | Contents |
 |---|---|
-| spice/ | one subcircuit a block, and the top cell gleqa |
-| benches/ | ngspice decks (p1db, s11, power, bias) and the trim and tran commands |
-| meas/ | measurement code: DFT phase, symbol figures, S11, P1dB, VTUNE search |
+| spice/ | one subcircuit a block, the core cell, and the top cell gleqa |
+| layout/ | the layout script of the core and the generator of its picture |
+| benches/ | ngspice decks (p1db, s11, power, bias) and the trim, tran, level and core commands |
+| meas/ | measurement code: DFT phase, symbol figures, S11, P1dB, VTUNE search, capacitance sums |
 | tests/ | pytest cases of meas/, their inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | design review table, design notes, plots and their generator |
+| doc/ | design review table, design notes, level tables, plots and their generators |
 
 ## 5. CI
 
@@ -143,8 +206,22 @@ with SIGNOFF PASS for `signoff/crossings.toml` and SIGNOFF OPEN for
 
 ## 6. Layout
 
-The core is not drawn yet. It will be one cell that holds the polyphase
-network, the selector and the routed PH0 to PH270 wires between them, checked
-for DRC and LVS and extracted as one netlist, because the phase wires cross
-to reach eight switches and their capacitance sets the amplitude balance.
-Two cells extracted apart would leave those wires out of both.
+The core is one drawn cell, `core` (201.6 um x 99.6 um, 20079 um2), that
+holds the polyphase network, the selector and the phase wires between them.
+layout/core.py draws it with klayout.db from the kit's SG13_dev PCells:
+the 28 branch and bank capacitor units sit in one 6 x 6 common-centroid
+array with 8 inner dummies and a ring of dummies tied to VSS, their bottom
+plates run in the channels between the units, and the four tuned resistors
+with their bridging capacitors and the eight selector switches are placed
+so that the two symbol pairs see equal wiring. The two pairs are balanced
+by the capacitance sums of the Gleqa architecture, section 6, which the core
+bench prints from the extraction. In the last run they differ by at most
+0.03 fF (to ground 28.26 against 28.27 fF, to the opposite bus 1.55 against
+1.55 fF, to the bank nets 2.09 against 2.06 fF). `signoff run
+signoff/core.toml` runs KLayout's DRC deck, LVS and the capacitance
+extraction, the core row, and the two planted faults (a capacitor unit wired
+to the wrong phase node, and a select line slipped in the selector schematic),
+both caught by LVS. The picture is generated by layout/picture.py from
+build/layout/core.gds; the GDS is built from source and never committed.
+
+![Drawn core](doc/figures/core_layout.png)
