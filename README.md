@@ -198,11 +198,13 @@ row.
 
 ## 5. CI
 
-`.ci/run` checks that ngspice, signoff, make and Python are present, installs
-NumPy and pytest, and runs `make test`. Its last full run, on a clean clone
-with an empty HOME on 8 cores, took 3 min 53 s (about 20 core-minutes). It ended
-with SIGNOFF PASS for `signoff/crossings.toml` and SIGNOFF OPEN for
-`signoff/gleqa.toml`, whose open rows are all on the pending list.
+`.ci/run` checks that ngspice, signoff, make, Python, Magic, Netgen, KLayout,
+the kit and KLayout's Python module are present, installs NumPy and pytest,
+and runs `make test`, which draws the core before sign-off. Its last full
+run, on a clean clone with an empty HOME on 8 cores, took 13 min 44 s (about
+76 core-minutes). It ended with SIGNOFF PASS for `signoff/core.toml` and
+`signoff/crossings.toml` and SIGNOFF OPEN for `signoff/gleqa.toml`, whose
+open rows are all on the pending list.
 
 ## 6. Layout
 
