@@ -9,8 +9,8 @@ Gleqa design notes
 1. Circuit
 ==========
 
-Every failure below was met in simulation of the schematic with estimated
-wire loads, mostly with ``signoff sim signoff/gleqa.toml BENCH --corner tt``
+Every failure below was met in simulation of the schematic, with estimated
+wire loads up to note 1.6, mostly with ``signoff sim signoff/gleqa.toml BENCH --corner tt``
 and with development decks that are not kept. Each note gives the case, its
 cause and the fix that is now in the circuit.
 

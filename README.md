@@ -217,7 +217,8 @@ plates run in the channels between the units, and the four tuned resistors
 with their bridging capacitors and the eight selector switches are placed
 so that the two symbol pairs see equal wiring. The two pairs are balanced
 by the capacitance sums of the Gleqa architecture, section 6, which the core
-bench prints from the extraction. In the last run they differ by at most
+bench prints from the extraction. In the last `signoff run
+signoff/core.toml` they differ by at most
 0.03 fF (to ground 28.26 against 28.27 fF, to the opposite bus 1.55 against
 1.55 fF, to the bank nets 2.09 against 2.06 fF). `signoff run
 signoff/core.toml` runs KLayout's DRC deck, LVS and the capacitance
