@@ -273,3 +273,41 @@ ground through 1e15 ohm (Rfloat). For a bank return the node has 5.4 fF to
 VSS. The kit's Magic extraction rules say that resistor types should be kept
 out of the parasitic extraction. The node carries no signal and is left as it
 is.
+
+4. Logic and model
+==================
+
+4.1 Transition windows on a shared edge
+---------------------------------------
+
+The first model bench run at tt stopped when it measured the transition
+times. The settled window of one symbol ended at the data edge of the next,
+computed once as an edge plus a symbol time and once as the next edge, and
+the two sums differed in the last bit, so the window seemed to cross the
+edge. Every window now ends at the next edge itself.
+
+4.2 Logic record shorter than its stimulus
+------------------------------------------
+
+The model's PRBS-9 run stops just after one full period, while the logic
+runs a few symbols more. The bench required a change for every expected
+symbol and reported the run as ended early. It now requires the changes of
+the first 511 symbols only, and still checks every change that the record
+holds against the bench's own PRBS-9 stream.
+
+4.3 Logic outputs through d_cosim
+---------------------------------
+
+With a 1 ps delay on the logic outputs, ngspice stepped back behind Icarus at
+every output change and d_cosim reported a time reversal, printed as an error
+line while ngspice still exited with 0. The outputs now follow the clock by
+100 ps, and the tran bench fails on any d_cosim error in its log. Passing the
+compiled design by a relative name also failed silently (vvp found no image
+and the logic had no ports), so the bench passes its absolute path.
+
+4.4 Flow die size
+-----------------
+
+A 140 um die left a core of 99.8 um by 94.5 um after snapping to the rows,
+under the 100 um that the kit's power ring needs. The die is now 150 um on a
+side, which gives a core of 109.4 um by 105.8 um.
