@@ -111,6 +111,21 @@ def stepped(env, band_name, vtune, symbol):
     return tone.symbol_phasors(time, vout, incident, freq, windows, fraction=SETTLED)
 
 
+def sequence(env, band_name, vtune, level_dbm):
+    """The tran sequence on transistors at band centre, data from PWL sources.
+
+    The tran bench drives the pins from the logic through d_cosim. The model
+    is compared on the same sequence with plain sources, which saves the
+    co-simulation in four runs a corner.
+    """
+    freq = BANDS[band_name]["freqs"][1]
+    carrier = f"Vrf    src   0     sin(0 {level.source_amplitude(level_dbm)} {freq})\n"
+    stop = sequence_windows()[-1][1] + 1e-9
+    time, vout, incident = transient(env, band_name, vtune, freq, sequence_schedule(), carrier,
+                                     stop, f"sequence_{band_name}_{abs(level_dbm):.0f}m")
+    return tone.symbol_phasors(time, vout, incident, freq, sequence_windows(), fraction=SETTLED)
+
+
 def transitions(env, band_name, vtune):
     """Time constant of every ordered symbol step, at the nominal level."""
     freq = BANDS[band_name]["freqs"][1]
@@ -139,11 +154,16 @@ def transitions(env, band_name, vtune):
 # ----------------------------------------------------------------------------
 # model runs
 # ----------------------------------------------------------------------------
-def tran_schedule():
-    """The tran sequence as (time, I, Q), each change where its window opens."""
-    changes = [(0.0, tran.SEQUENCE[0])]
-    changes += [(start, symbol) for (start, _), symbol in zip(tran.windows()[1:], tran.SEQUENCE[1:])]
-    return [(t, *SYMBOLS[symbol]) for t, symbol in changes]
+def sequence_windows():
+    """Windows of the tran sequence, each from the data edge of its symbol."""
+    return [(tran.LEAD_IN + n * SYMBOL_PERIOD, tran.LEAD_IN + (n + 1) * SYMBOL_PERIOD)
+            for n in range(len(tran.SEQUENCE))]
+
+
+def sequence_schedule():
+    """The tran sequence as (time, symbol), lead-in symbol from t = 0."""
+    starts = [0.0] + [start for start, _ in sequence_windows()[1:]]
+    return list(zip(starts, tran.SEQUENCE))
 
 
 def prbs_symbols(count):
@@ -223,10 +243,11 @@ def model_square(folder, params, band_name, level_dbm):
 def model_tran(folder, params, band_name, level_dbm):
     """Phasors of the model on the tran sequence."""
     freq = params["bands"][band_name]["freq"]
-    stop = tran.windows()[-1][1] + 1e-9
-    run = modelsim.run(folder, params, band_name, level_dbm, stop, schedule=tran_schedule())
+    stop = sequence_windows()[-1][1] + 1e-9
+    schedule = [(t, *SYMBOLS[symbol]) for t, symbol in sequence_schedule()]
+    run = modelsim.run(folder, params, band_name, level_dbm, stop, schedule=schedule)
     return tone.symbol_phasors(run["time"], run["rfout"], run["incident"], freq,
-                               tran.windows(), fraction=0.6)
+                               sequence_windows(), fraction=SETTLED)
 
 
 def compare(base, params, results, jobs=1):
@@ -313,10 +334,7 @@ def main(argv):
             jobs[("stepped", name, symbol)] = pool.submit(stepped, env, name, vtune[name], symbol)
         jobs[("transition", name)] = pool.submit(transitions, env, name, vtune[name])
         for level_dbm in (NOMINAL_DBM, TOP_DBM):
-            tag = f"tran_{name}_{abs(level_dbm):.0f}m"
-            jobs[("tran", name, level_dbm)] = pool.submit(
-                tran.run_band, env, name, vtune[name],
-                amplitude=level.source_amplitude(level_dbm), name=tag)
+            jobs[("tran", name, level_dbm)] = pool.submit(sequence, env, name, vtune[name], level_dbm)
     results = {key: job.result() for key, job in jobs.items()}
     pool.shutdown()
 

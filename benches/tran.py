@@ -102,6 +102,10 @@ def logic_sources(env, name, stop):
     folder = env["dir"]
     image = compile_logic(folder, name)
 
+    # With its image missing, vvp under d_cosim can hang rather than fail.
+    if not image.is_file():
+        raise MeasurementError(f"d_cosim failed: no Icarus image {image}")
+
     table = folder / f"{name}_stimulus.txt"
     lines = ["* time clk rst_n mode1 mode0 i_data q_data"]
     for time, clock, reset, mode, i_data, q_data in stimulus(stop):
