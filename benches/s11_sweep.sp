@@ -1,0 +1,49 @@
+* gleqa s11_sweep, input reflection from 1.5 GHz to 2.7 GHz in both band states
+* ----------------------------------------------------------------------------
+* s11_sweep.sp   S11 curves at RFIN for the datasheet
+* ----------------------------------------------------------------------------
+.include spice/gleqa.spice
+
+* supply and reference
+Vdd    vdd   0     {vdd}
+Iref   vdd   iref  50u
+
+* pins
+Vtune  vtune 0     0.64
+Vband  blev  0     0
+Rband  blev  band  100
+Vi     ilev  0     {vdd}
+Vq     qlev  0     0
+Ri     ilev  i     100
+Rq     qlev  q     100
+
+* 50 ohm port and load
+Vrf    src   0     dc 0 ac 1
+Rsrc   src   rfin  50
+Xdut   rfin  rfout i q band vtune iref vdd 0 gleqa
+Rload  rfout 0     50
+
+.control
+op
+let supply = v(vdd)
+set supply = "$&supply"
+set wr_singlescale
+set wr_vecnames
+
+* gamma = 2 V(RFIN) / V(source) - 1 with a 1 V open-circuit source
+ac lin 121 1.5e9 2.7e9
+let s11 = 2*v(rfin) - 1
+wrdata s11_band0.txt s11
+alter Vband dc = $supply
+ac lin 121 1.5e9 2.7e9
+let s11 = 2*v(rfin) - 1
+wrdata s11_band1.txt s11
+
+* worst inside each band, for the log
+let db0 = 20*log10(mag(ac1.s11))
+let db1 = 20*log10(mag(s11))
+let s11lo_db = vecmax(db0[20,26])
+let s11hi_db = vecmax(db1[90,98])
+print s11lo_db s11hi_db
+.endc
+.end
