@@ -131,7 +131,7 @@ def main(argv):
         band_name, freq, level = point
         tag = f"level_{band_name}_{freq / 1e6:.0f}_{abs(level):.0f}{'m' if level < 0 else 'p'}"
         measured = tran.run_band(env, band_name, vtune[band_name], freq=freq,
-                                 amplitude=source_amplitude(level), name=tag)
+                                 amplitude=source_amplitude(level), name=tag, logic=False)
         return level_figures(measured)
 
     with ThreadPoolExecutor(max_workers=options.jobs) as pool:

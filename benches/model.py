@@ -27,13 +27,17 @@ TOP_DBM     = level.TOP_LEVEL_DBM
 
 # stepped carrier, symbols 0 and 90
 STEP_LEVELS_DBM = (-30.0, -25.0, -20.0, -16.0, -12.0, -8.0, -4.0, 0.0)
-STEP_LEAD       = 40e-9
-STEP_TIME       = 20e-9
+STEP_LEAD       = 30e-9
+STEP_TIME       = 12e-9
 
 # every ordered pair of symbols once, after a lead-in on symbol 0
 TRANSITION_SEQUENCE = (0, 1, 2, 3, 0, 2, 1, 3, 2, 0, 3, 1, 0)
-TRANSITION_LEAD     = 40e-9
-TRANSITION_SYMBOL   = 12e-9
+TRANSITION_LEAD     = 30e-9
+TRANSITION_SYMBOL   = 10e-9
+
+# The tran sequence here has a shorter lead-in than the tran bench's. The
+# repeated first symbol of the tran bench settles within 0.001 deg.
+SEQUENCE_LEAD = 60e-9
 
 # settled part of a window
 SETTLED = 0.6
@@ -156,7 +160,7 @@ def transitions(env, band_name, vtune):
 # ----------------------------------------------------------------------------
 def sequence_windows():
     """Windows of the tran sequence, each from the data edge of its symbol."""
-    return [(tran.LEAD_IN + n * SYMBOL_PERIOD, tran.LEAD_IN + (n + 1) * SYMBOL_PERIOD)
+    return [(SEQUENCE_LEAD + n * SYMBOL_PERIOD, SEQUENCE_LEAD + (n + 1) * SYMBOL_PERIOD)
             for n in range(len(tran.SEQUENCE))]
 
 
@@ -280,7 +284,8 @@ def compare(base, params, results, jobs=1):
             spreads.append(fit["spread"])
             gains.append(20 * math.log10(min(a for a, _ in modelled)))
             print(f"agreement {name} band {level_dbm:.0f} dBm: model step {fit['step']:.3f} deg, "
-                  f"transistor step {figures.sequence_figures(tran.SEQUENCE, measured)['step']:.3f} deg, "
+                  f"transistor step {figures.sequence_figures(tran.SEQUENCE, measured)['step']:.3f} deg "
+                  f"(settled to {figures.sequence_figures(tran.SEQUENCE, measured)['settle']:.3f} deg), "
                   f"largest symbol difference {difference.max():.3f} deg")
 
     # PRBS-9 and square wave

@@ -141,8 +141,28 @@ def check_logic(folder, name):
             raise MeasurementError(f"d_cosim failed in {log.name}: {line.strip()}")
 
 
-def run_band(env, band_name, vtune, freq=None, amplitude=SOURCE_AMPLITUDE, name=None):
-    """Phasors of the sequence windows, band centre and -20 dBm unless given."""
+def plain_sources(vdd):
+    """PWL for I and Q with 100 ps edges where the logic would move the pins."""
+    waves = []
+    for bit in range(2):
+        level = SYMBOLS[SEQUENCE[0]][bit] * vdd
+        points = [(0.0, level)]
+        for (start, _), symbol in zip(windows()[1:], SEQUENCE[1:]):
+            new = SYMBOLS[symbol][bit] * vdd
+            points += [(start, level), (start + EDGE, new)]
+            level = new
+        waves.append(" ".join(f"{t:.6e} {v:.4f}" for t, v in points))
+    return (f"Vi     ilev  0     pwl({waves[0]})\n"
+            f"Vq     qlev  0     pwl({waves[1]})")
+
+
+def run_band(env, band_name, vtune, freq=None, amplitude=SOURCE_AMPLITUDE, name=None,
+             logic=True):
+    """Phasors of the sequence windows, band centre and -20 dBm unless given.
+
+    Without logic the pins are driven by plain sources with the same edges,
+    which saves the co-simulation where only the carrier level is studied.
+    """
     band = BANDS[band_name]
     freq = band["freqs"][1] if freq is None else freq
     name = f"tran_{band_name}" if name is None else name
@@ -152,7 +172,8 @@ def run_band(env, band_name, vtune, freq=None, amplitude=SOURCE_AMPLITUDE, name=
     # turned the 90 degree symbols back by about 1 degree.
     step = 0.02 / freq
     deck = (f"gleqa tran {band_name} band\n"
-            + circuit(env, band["band"], vtune, logic_sources(env, name, stop))
+            + circuit(env, band["band"], vtune,
+                      logic_sources(env, name, stop) if logic else plain_sources(env["vdd"]))
             + f"Vrf    src   0     sin(0 {amplitude} {freq})\n"
             + "Rsrc   src   rfin  50\n"
             + ".control\nset wr_singlescale\nset wr_vecnames\n"
@@ -160,7 +181,8 @@ def run_band(env, band_name, vtune, freq=None, amplitude=SOURCE_AMPLITUDE, name=
             + f"wrdata {name}.txt v(rfout) v(src)\n"
             + ".endc\n.end\n")
     folder = run_ngspice(env, name, deck)
-    check_logic(folder, name)
+    if logic:
+        check_logic(folder, name)
     data = record.read_transient(folder / f"{name}.txt")
     # incident wave is half the open-circuit source
     incident = data["v(src)"] / 2
