@@ -64,12 +64,18 @@ level:
 	for corner in tt slow_cold fast_hot fast_cold; do cat build/level/$$corner.out; done; \
 	python3 doc/level.py || status=1; exit $$status
 
-# datasheet plots, from fresh runs at the three corners
+# datasheet plots and VTUNE table from fresh runs at the corners and crossings
+# The model spectrum is read from the last signoff run of gleqa.toml.
+PLOT_CORES ?= 3
+
 plots:
-	$(SIGNOFF) sim $(CONFIG) trim --corner tt,slow_cold,fast_hot --samples 0 --out build/plots/trim
-	$(SIGNOFF) sim signoff/crossings.toml trim --corner slow_hot_low --samples 0 --out build/plots/crossings
-	$(SIGNOFF) sim $(CONFIG) p1db --corner tt,slow_cold,fast_hot --samples 0 --at fcar=2.44e9 --out build/plots/p1db
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt,slow_cold,fast_hot --samples 0 -j $(PLOT_CORES) --out build/plots/trim
+	$(SIGNOFF) sim signoff/crossings.toml trim --corner slow_hot_low,fast_hot_low,slow_fast_passives,fast_slow_passives --samples 0 \
+	  -j $(PLOT_CORES) --out build/plots/crossings
+	$(SIGNOFF) sim $(CONFIG) p1db --corner tt,slow_cold,fast_hot --samples 0 --at fcar=2.44e9 \
+	  -j $(PLOT_CORES) --out build/plots/p1db
 	$(SIGNOFF) sim $(CONFIG) tran --corner tt --samples 0 --out build/plots/tran
+	$(SIGNOFF) sim $(CONFIG) s11_sweep --corner tt,slow_cold,fast_hot --samples 0 -j $(PLOT_CORES) --out build/plots/s11
 	python3 doc/plots.py
 
 clean:

@@ -1,0 +1,476 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst   Gleqa QPSK transmit modulator datasheet
+.. ---------------------------------------------------------------------------
+
+=============================================
+Gleqa direct-digital QPSK transmit modulator
+=============================================
+
+1. Description
+==============
+
+Gleqa is a direct-digital QPSK transmit modulator for IHP SG13G2. The I and Q
+data bits select one of four phases of an incoming carrier, with no DAC and no
+mixer, and the modulated carrier is delivered into 50 ohm. Two carrier bands
+are served, 1.70 GHz to 1.76 GHz and 2.40 GHz to 2.48 GHz, chosen by the BAND
+pin, at 28 Msym/s (56 Mb/s).
+
+The carrier enters a common-gate/common-source active balun, whose two source
+followers drive one RC polyphase network with the four outputs PH0 to PH270.
+The network resistors are NMOS devices in triode (W = 6.5 um, L = 0.8 um, each
+bridged by 10 fF) with their gates on the VTUNE trim pin, and BAND switches a
+cap_cmim bank into the network for the low band. An eight-NMOS selector
+connects SELP and SELN to opposite phases, so symbol 180 is symbol 0 with the
+pair exchanged and symbol 270 is symbol 90 exchanged. VTUNE sets the one free
+quantity, the phase between symbols 0 and 90. Two followers buffer SELP and
+SELN into a differential pair, a second gain stage and a 50 ohm output
+follower. The symbol logic ``gleqa_ctrl`` registers I and Q on the symbol clock
+and also holds a PRBS-9 generator and a square-wave test mode.
+
+.. code-block:: text
+
+            IREF --> bias: replica diodes and mirrors, rppd feeds to every current-setting gate
+                                                  VTUNE   BAND
+                                                    |       |
+    RFIN -||- CG-CS balun -||- SF -||- RC polyphase network --> PH0..PH270 --> 8-NMOS selector --> SELP/SELN
+                          -||- SF -||-  (NMOS R, cap_cmim C + bank)                  ^
+                                                                                     |
+    clk, mode, i_data, q_data --> gleqa_ctrl --> I, Q --> gatedrv (2-to-4 decode) ---+
+
+    SELP/SELN -||- SF -||- diff pair --||- CS gain stage -||- SF -||- RFOUT (50 ohm)
+
+The polyphase network, the selector and the phase wires between them form the
+drawn cell ``core`` (section 8). The bias, balun, gatedrv, diffamp and outdrv
+blocks are schematics with junction areas and estimated wire loads. In the
+tables below, "extracted core" marks a transistor figure of the whole circuit
+with the core extracted with its capacitance and the other blocks as
+schematics, and "model" marks a figure of the real-number model (section 6).
+
+2. Pins
+=======
+
+2.1 Analog top cell
+-------------------
+
+The top cell ``gleqa`` (spice/gleqa.spice) has the pins below.
+
+=========  =========  ==========================================================
+Pin        Direction  Function
+=========  =========  ==========================================================
+VDD, VSS   supply     1.08 V to 1.32 V
+RFIN       input      carrier, matched to 50 ohm, DC-blocked on chip
+RFOUT      output     modulated carrier into 50 ohm, DC-blocked on chip
+I, Q       input      symbol bits, CMOS levels, one symbol each 35.7 ns
+BAND       input      0 selects 1.70 GHz to 1.76 GHz, 1 selects 2.40 GHz to 2.48 GHz
+VTUNE      input      trim voltage, 0 to VDD, gates of the network resistors only
+IREF       input      50 uA sunk by the bias block, from a source on VDD
+=========  =========  ==========================================================
+
+The symbol map is Gray coded, and the output advances by 90 deg from row to
+row.
+
+===  ===  =====  =====  ===========
+I    Q    SELP   SELN   Phase (deg)
+===  ===  =====  =====  ===========
+1    0    PH0    PH180  0
+1    1    PH90   PH270  90
+0    1    PH180  PH0    180
+0    0    PH270  PH90   270
+===  ===  =====  =====  ===========
+
+2.2 Symbol logic
+----------------
+
+The logic ``gleqa_ctrl`` (rtl/gleqa_ctrl.sv) is synthesisable SystemVerilog on
+the symbol clock. Its outputs drive the I and Q pins of ``gleqa``.
+
+==============  =========  ====================================================
+Port            Direction  Function
+==============  =========  ====================================================
+clk             input      symbol clock, 28 MHz
+rst_n           input      asynchronous reset, active low
+mode[1:0]       input      source of the symbols, see the next table
+i_data, q_data  input      data bits, sampled on the rising edge of clk
+i_sym, q_sym    output     registered symbol bits to the I and Q pins
+==============  =========  ====================================================
+
+The mode input selects the source of the symbols as below.
+
+====  ===========  ===========================================================
+mode  Name         Output
+====  ===========  ===========================================================
+0     data         i_data and q_data, registered together on one edge
+1     PRBS-9       even bits of one x^9 + x^5 + 1 stream on I, odd bits on Q
+2     square wave  I and Q follow one square wave, so symbols 90 and 270 alternate
+3     data         as mode 0
+====  ===========  ===========================================================
+
+The generator advances two bits a clock, so one 56 Mb/s PRBS-9 stream is sent
+at 28 Msym/s. Over one period of 511 symbols, symbols 0, 90 and 180 are sent
+128 times and symbol 270 127 times, and every one of the 16 ordered symbol
+pairs occurs. Reset sets the generator to all ones, because an all-zero state
+would never leave, and sets i_sym and q_sym to 0 (symbol 270).
+
+3. Operating conditions
+=======================
+
+The part is specified over the conditions below. The specification sets no
+carrier input level, so the range is the project's own statement. Inside it
+the level runs of section 4.5 keep the phase step error at most 2.14 deg at
+every corner and frequency.
+
+===================================  ==========  ==========  ==========  ======
+Parameter                            Min         Nominal     Max         Unit
+===================================  ==========  ==========  ==========  ======
+Supply VDD                           1.08        1.2         1.32        V
+Temperature                          -40         27          85          C
+Carrier frequency, BAND = 0          1.70                    1.76        GHz
+Carrier frequency, BAND = 1          2.40                    2.48        GHz
+Carrier level incident at RFIN       -30         -20         -12         dBm
+Source and load impedance                        50                      ohm
+IREF                                             50                      uA
+Symbol rate                                      28                      Msym/s
+VTUNE, set per part and band         0                       VDD         V
+===================================  ==========  ==========  ==========  ======
+
+The simulation corners are listed below. The mismatch run is 30 fixed-seed
+samples at tt, each tuned by its own VTUNE search.
+
+====================  =======  ==========  =======  ======  ======================
+Corner                Process  Passives    VDD (V)  T (C)   Used by
+====================  =======  ==========  =======  ======  ======================
+tt                    tt       typical     1.2      27      every bench
+slow_cold             ss       wcs         1.08     -40     every bench but power
+fast_hot              ff       bcs         1.32     85      every bench but power
+slow_hot_low          ss       wcs         1.08     85      make crossings, make plots
+fast_hot_low          ff       bcs         1.08     85      make crossings, make plots
+slow_fast_passives    ss       bcs         1.2      27      make crossings, make plots
+fast_slow_passives    ff       wcs         1.2      27      make crossings, make plots
+fast_cold             ff       bcs         1.32     -40     make level
+====================  =======  ==========  =======  ======  ======================
+
+4. Electrical characteristics
+=============================
+
+4.1 Figures at the locked corners
+---------------------------------
+
+The table gives the figures printed by one run of
+``signoff run signoff/gleqa.toml`` on this tree on 2026-12-23, all from the
+extracted core. Phase figures are taken after the VTUNE search of each band
+and are the worst of the three frequencies of each band and of both bands.
+The limits are the specification's, except the last row, which is the
+project's own row on the carrier range. A blank cell was not run.
+
+=============================================  ============  ============  ============  ============  =========
+Parameter                                      Limit         tt            slow_cold     fast_hot      Bench
+=============================================  ============  ============  ============  ============  =========
+Phase step error after tuning (deg)            at most 5     1.41          1.39          1.80          trim
+Phase step error untuned, VTUNE 0.64 V (deg)   printed       1.94          3.21          2.54          trim
+Symbol phase error after tuning (deg)          printed       0.81          0.83          1.24          trim
+Amplitude imbalance after tuning (dB)          at most 1     0.28          0.41          0.33          trim
+Gain, RFIN incident to RFOUT (dB)              at least -10  2.49          4.58          0.23          trim
+Output P1dB at 1.73 GHz (dBm)                  at least -8   -2.45         -3.55         -1.51         p1db
+Output P1dB at 2.44 GHz (dBm)                  at least -8   -2.97         -3.86         -2.67         p1db
+S11 over both bands (dB)                       at most -7    -13.6         -13.4         -13.5         s11
+Power, worse band (mW)                         at most 40    35.8                                      power
+Transient step error at -20 dBm (deg)          at most 5     0.77          0.70          1.12          tran
+Transient amplitude spread at -20 dBm (dB)     printed       0.28          0.39          0.33          tran
+Transient step error at -12 dBm (deg)          at most 5     1.72          1.89          2.15          level_top
+=============================================  ============  ============  ============  ============  =========
+
+The power bench gives 35.8 mW with BAND = 0 and 35.7 mW with BAND = 1 at tt.
+The transient rows come from the symbols 0, 90, 180, 270 and 0 at 28 Msym/s
+at band centre. ``gleqa_ctrl`` drives the I and Q pins through ngspice's
+d_cosim bridge in Icarus Verilog, with reset from t = 0 and data changing half
+a clock away from the sampling edge. Each phase is taken against the incident
+carrier and checked against the symbol expected in its window. The -12 dBm
+row runs the same sequence at the low and high edge of each band. The gain
+at fast_hot, 0.23 dB, is low because the long resistor channels that hold
+phase against carrier level cost about 2 dB (Gleqa design notes, note 1.7).
+S11 is simulated with the extracted core in place of the core schematic
+that the specification's S11 row names, and with the estimated wire loads of
+the other blocks.
+
+The core alone, in ``signoff run signoff/core.toml`` on 2026-12-23 (driven
+through the source impedance of the balun followers and loaded by the SEL
+followers), has a phase step error of 1.23, 1.22 and 1.25 deg and an
+amplitude imbalance of 0.26, 0.40 and 0.27 dB at tt, slow_cold and fast_hot,
+from its extraction.
+
+4.2 Tuning
+----------
+
+VTUNE is found for each part and band by a recorded sweep. The trim bench
+evaluates the tuning error (the circular mean of the four step errors less
+90 deg) on a coarse grid of 17 points from 0 V to VDD and then closes on its
+zero to within 1 mV. The table below gives each band separately, with the
+step error at the fixed VTUNE of 0.64 V (the tt band-centre value) beside the
+tuned one. It is generated by doc/plots.py from the trim runs of
+``make plots`` at the locked corners and the four crossings, all on the
+extracted core. At the locked corners these runs print the same figures as
+the run of section 4.1.
+
+.. include:: trim_table.rst
+
+VTUNE stays between 0.62 V and 0.87 V at every corner and crossing, at least
+0.21 V below VDD. The largest untuned error is at ss, 85 C, 1.08 V with wcs
+passives, where 0.64 V leaves the network far from its tuned point.
+
+.. figure:: figures/vtune_corners.png
+
+   Tuned VTUNE at the locked corners and the crossings, with VDD and the
+   margin of two coarse steps (135 mV) below it. Trim runs of make plots,
+   signoff/gleqa.toml and signoff/crossings.toml, 2026-12-23, extracted
+   core.
+
+.. figure:: figures/vtune_sweep.png
+
+   Coarse VTUNE sweep of the trim bench in the low band. Trim runs of make
+   plots, signoff/gleqa.toml and signoff/crossings.toml, 2026-12-23,
+   extracted core.
+
+4.3 Input match
+---------------
+
+.. figure:: figures/s11.png
+
+   S11 at RFIN from 1.5 GHz to 2.7 GHz with BAND = 0 and BAND = 1 at tt,
+   slow_cold and fast_hot, both bands shaded. s11_sweep runs of make plots,
+   signoff/gleqa.toml, 2026-12-23, extracted core. Their worst values in
+   the bands equal those of the s11 bench in section 4.1.
+
+4.4 Compression and symbols
+---------------------------
+
+.. figure:: figures/p1db.png
+
+   Output power against incident power, symbol 0, carrier stepped by 1 dB
+   at 2.44 GHz. p1db runs of make plots, signoff/gleqa.toml, 2026-12-23,
+   extracted core.
+
+.. figure:: figures/constellation.png
+
+   The four symbols of the tran bench at tt in each band, each against the
+   first symbol, with the pins driven by the logic. tran run of make plots,
+   signoff/gleqa.toml, 2026-12-23, extracted core. It prints the same
+   figures as the tran run of section 4.1.
+
+4.5 Carrier level
+-----------------
+
+``make level`` runs the tran sequence at seven levels, at the low edge,
+centre and high edge of each band, at tt, slow_cold, fast_hot and fast_cold,
+each corner tuned by its own search. The table gives the worst phase step
+error over the six frequencies and the four corners at each level, from two
+make level runs on 2026-12-23, one on the schematic and one on the extracted
+core. Both were made before the tran bench took its data from the logic,
+with the I and Q pins driven from PWL sources through 100 ohm.
+
+====================  ==============================  ==============================
+Incident level (dBm)  Schematic, worst step (deg)     Extracted core, worst step (deg)
+====================  ==============================  ==============================
+-30                   1.87 (slow_cold, 2.48 GHz)      2.08 (fast_hot, 1.76 GHz)
+-25                   1.86 (slow_cold, 2.48 GHz)      2.08 (fast_hot, 1.76 GHz)
+-20                   1.83 (slow_cold, 2.48 GHz)      2.09 (fast_hot, 1.76 GHz)
+-15                   1.83 (fast_hot, 1.76 GHz)       2.11 (fast_hot, 1.76 GHz)
+-12                   1.86 (fast_hot, 1.76 GHz)       2.14 (fast_hot, 1.76 GHz)
+-10                   2.20 (slow_cold, 1.76 GHz)      2.32 (fast_cold, 2.40 GHz)
+-5                    5.14 (fast_cold, 2.40 GHz)      5.90 (fast_cold, 2.40 GHz)
+====================  ==============================  ==============================
+
+The step error stays below 2.5 deg from -30 dBm to -10 dBm on both netlists.
+At -5 dBm, above the stated range, fast_cold reaches 5.90 deg, past the
+specification's 5 deg. The full tables are doc/level_table_schematic.rst and
+doc/level_table_extracted.rst, generated by doc/level.py.
+
+.. figure:: figures/level_extracted.png
+
+   Worst phase step error of the tran sequence against carrier level. make
+   level run, signoff/gleqa.toml and signoff/crossings.toml, 2026-12-23,
+   extracted core.
+
+5. Mismatch
+===========
+
+The mismatch run draws 30 fixed-seed samples at tt, and each sample is tuned
+by its own search. The table gives the worst sample of each figure, from the
+run of section 4.1, on the extracted core.
+
+========================================  ==========  ========  ===========
+Figure                                    Limit       Worst     Sample
+========================================  ==========  ========  ===========
+Symbol phase error after tuning (deg)     at most 6   1.24      16
+Phase step error after tuning (deg)       printed     1.73      16
+Amplitude imbalance after tuning (dB)     printed     0.32      4
+Gain, worse band (dB)                     printed     0.95      6
+========================================  ==========  ========  ===========
+
+VTUNE of the 30 samples lies between 0.634 V and 0.643 V in both bands.
+
+6. Model
+========
+
+The real-number model (model/gleqa_model.sv) computes
+y(t) = G A(k) cos(wt + phi(k)) in SystemVerilog real arithmetic and runs in
+Icarus Verilog. Its parameters come from block simulations that the model
+bench makes at the same corner on the same netlists: the gain and phase of
+each symbol in each band after the VTUNE search, the compression and the phase
+of each symbol pair against carrier level from stepped-amplitude transients of
+symbols 0 and 90 from -30 dBm to 0 dBm, and one first-order time constant for
+each of the 12 ordered symbol pairs from a transient that steps through all of
+them. A time constant is measured from the data edge at the pins, so it
+includes the delay of the gate drivers. The bench writes the parameters to
+model_params.json in its run folder.
+
+The bench then runs the model on the tran sequence at band centre at -20 dBm
+and -12 dBm, and compares its symbol phase errors with those of a transistor
+transient of the same sequence, whose data pins are driven from PWL sources
+rather than from the logic. It also runs one PRBS-9 period at 56 Mb/s at
+both levels for EVM and spectrum, and square-wave data at -20 dBm for
+carrier rejection. EVM is taken after a power normalisation and the best
+common phase. The table gives the figures of the model bench in the run of
+section 4.1.
+
+=============================================  ============  ============  ============  ============
+Figure                                         Limit         tt            slow_cold     fast_hot
+=============================================  ============  ============  ============  ============
+Agreement with the transistors (deg)           at most 1.5   0.38          0.48          0.26
+Model phase step error, tran sequence (deg)    at most 5     0.78          1.25          1.00
+Model gain, tran sequence (dB)                 at least -10  2.47          4.36          0.34
+Model amplitude spread, tran sequence (dB)     printed       0.27          0.38          0.36
+EVM, PRBS-9 at 56 Mb/s, worse level (%)        at most 5     1.27          1.94          1.93
+Carrier rejection, square wave (dB)            at least 40   38.7          39.7          33.5
+Transition time constant, +90 deg step (ns)    printed       0.49          0.74          0.37
+Transition time constant, -90 deg step (ns)    printed       0.47          0.59          0.43
+Transition time constant, 180 deg step (ns)    printed       0.55          0.64          0.45
+=============================================  ============  ============  ============  ============
+
+Agreement is the largest difference of symbol phase error between model and
+transistors over the symbols, both bands and both levels. The EVM and
+carrier rejection rows are the specification's stretch rows, which are
+printed and gate nothing. EVM meets its row at every corner. Carrier
+rejection misses the 40 dB of its row at every corner (the worse band is
+given), and reaches it only in the low band at tt (40.9 dB) and the high band
+at slow_cold (41.1 dB). The square wave alternates symbols 90 and 270, so the
+carrier left over is set by how far those two symbols are from antiphase. In
+the static AC figures of the same run they are 1.5 deg from antiphase at
+fast_hot in the high band, which alone limits the rejection to about
+37.5 dB. No change to the circuit has been tried for this row. The model
+step and model gain rows are the project's own rows, with the
+specification's limits for the transistors. Each time constant is the
+largest of its kind over both bands.
+
+.. figure:: figures/spectrum.png
+
+   Output spectrum of the model near the carrier for one PRBS-9 period at
+   -20 dBm incident, tt, both bands, 55 kHz bins. Model bench in the run
+   of section 4.1 (signoff run signoff/gleqa.toml, 2026-12-23), with block
+   data from the extracted core.
+
+7. Logic
+========
+
+The logic bench (rtl/tb/) drives ``gleqa_ctrl`` into the model in Icarus
+Verilog, compares every output bit with an independent model of the
+polynomial and seed, and counts symbols and transitions. The reset test fails
+on any unknown output after reset. The flow runs the stock OpenROAD flow of
+the PDK on ``gleqa_ctrl`` through one script (flow/flow.py), and the design is
+timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners
+with a 5% derate and input and output delays of 20% of the clock period. The
+table gives the figures of the run of section 4.1.
+
+=============================================  ============  ==========  =========
+Figure                                         Limit         Result      Bench
+=============================================  ============  ==========  =========
+Failed checks                                  at most 0     0           logic
+Symbols checked                                at least 511  671         logic
+Unknown output bits after reset                at most 0     0           logic
+Worst setup slack, slow and fast (ns)          at least 0    27.63       flow
+Worst hold slack, slow and fast (ns)           at least 0    0.18        flow
+Violations after detailed routing              at most 0     0           flow
+=============================================  ============  ==========  =========
+
+The slow corner sets the setup slack (27.63 ns, against 28.21 ns at the
+fast corner) and the fast corner the hold slack (0.18 ns, against 0.44 ns at
+the slow corner). The routed block holds 45 standard cells besides fill
+(989 um2, 12 of them flip-flops) on a die of 150 um x 150 um, from the
+reports of a run of flow/flow.py on this tree on 2026-12-23 that gave the
+same slacks.
+
+8. Layout
+=========
+
+The core is one drawn cell, ``core`` (201.6 um x 99.6 um, 20079 um2), that
+holds the polyphase network, the selector and the phase wires between them.
+layout/core.py draws it with klayout.db from the PDK's SG13_dev PCells. The 28
+branch and bank capacitor units sit in one 6 x 6 common-centroid array with 8
+inner dummies and a ring of dummies tied to VSS, and their bottom plates run
+in the channels between the units. The two symbol pairs have no trim of their
+amplitude, so the layout balances the capacitance sums of each pair (Gleqa
+architecture, section 6), which the core bench prints from the extraction.
+The table gives those sums from the run of ``signoff run signoff/core.toml``
+on 2026-12-23, pair 0 being PH0 with PH180.
+
+======================================  ==============  ===============  =========
+Sum (fF)                                Pair 0          Pair 90          Diff
+======================================  ==============  ===============  =========
+to VSS                                  28.261          28.271           -0.011
+to the opposite bus                     1.549           1.549            0.000
+to the opposite bank nets               2.091           2.064            0.028
+within the pair                         2.214           2.218            -0.004
+low band, to VSS                        46.932          46.921           0.011
+low band, to the opposite bus           1.769           1.765            0.005
+low band, within the pair               6.708           6.735            -0.027
+======================================  ==============  ===============  =========
+
+The same run reports no DRC violation from the PDK's KLayout deck, an LVS
+match of 56 devices and 11 ports, and 370 fF of extracted wiring. The logic
+is placed and routed by the flow on its own die (section 7). The other
+analog blocks are not drawn.
+
+.. figure:: figures/core_layout.png
+
+   The drawn core, generated by layout/picture.py from build/layout/core.gds.
+
+9. Verification scope
+=====================
+
+The planted faults below are patches that ``signoff run`` applies to a copy
+of the project, each caught by the check named in the last column. The first
+two were caught in the run of ``signoff run signoff/core.toml`` of section
+8, and the last two in the run of section 4.1 (995 failed checks, and a
+model gain of -11.6 dB at fast_hot).
+
+=========================  ===================================================  ==========================
+Fault                      Slip                                                 Caught by
+=========================  ===================================================  ==========================
+core_unit_wrong_node       a PH90 capacitor unit tapped onto PH180 in the       LVS of the core
+                           layout script
+selector_gate_slip         a SELN switch gated from the wrong select line       LVS of the core
+ctrl_wrong_tap             the odd PRBS-9 feedback bit taken from the wrong     logic bench
+                           tap
+diffamp_gain_stage_width   the second gain stage device at a tenth of its       model gain row
+                           width
+=========================  ===================================================  ==========================
+
+The items below were not run or are not covered.
+
+- The antenna rules of the PDK's deck are not run on the core, and its
+  density rules run only on cells marked for them, which the core is not.
+- make level was not run on mismatch samples. The carrier range rests on the
+  four corners of section 4.5 at nominal devices.
+- No noise was simulated. ngspice devices are silent in transient, and no
+  .noise estimate of the output noise has been made.
+- At the crossings only the trim, bias and p1db benches were run
+  (make crossings), and the trim bench again in make plots. tran, s11, power
+  and the model were not run there.
+- Power is simulated at tt only, where the specification sets it.
+- The model was run at the three locked corners only, not at the crossings
+  or on mismatch samples.
+- The routed logic netlist was not simulated, and the flow's own LVS step was
+  not run. The logic is not placed beside the analog blocks, and no layout of
+  the whole top cell exists.
+- VTUNE has no on-chip search. It is found by the trim sweep in simulation and
+  must be supplied for each part and band.
+- Pads, bond wires and ESD devices are not part of the design or its benches.
