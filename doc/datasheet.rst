@@ -156,8 +156,8 @@ fast_cold             ff       bcs         1.32     -40     make level
 ---------------------------------
 
 The table gives the figures printed by one run of
-``signoff run signoff/gleqa.toml`` on this tree on 2026-12-23, all from the
-extracted core. Phase figures are taken after the VTUNE search of each band
+``signoff run signoff/gleqa.toml`` on 2026-12-23 (report written at
+16:34 UTC), all from the extracted core. Phase figures are taken after the VTUNE search of each band
 and are the worst of the three frequencies of each band and of both bands.
 The limits are the specification's, except the last row, which is the
 project's own row on the carrier range. A blank cell was not run.
@@ -181,9 +181,9 @@ Transient step error at -12 dBm (deg)          at most 5     1.72          1.89 
 
 The power bench gives 35.8 mW with BAND = 0 and 35.7 mW with BAND = 1 at tt.
 The transient rows come from the symbols 0, 90, 180, 270 and 0 at 28 Msym/s
-at band centre. ``gleqa_ctrl`` drives the I and Q pins through ngspice's
-d_cosim bridge in Icarus Verilog, with reset from t = 0 and data changing half
-a clock away from the sampling edge. Each phase is taken against the incident
+at band centre. In this run ``gleqa_ctrl`` drove the I and Q pins of both
+benches through ngspice's d_cosim bridge in Icarus Verilog, with reset from
+t = 0 and data changing half a clock away from the sampling edge. Each phase is taken against the incident
 carrier and checked against the symbol expected in its window. The -12 dBm
 row runs the same sequence at the low and high edge of each band. The gain
 at fast_hot, 0.23 dB, is low because the long resistor channels that hold

@@ -36,7 +36,7 @@ the schematics of the blocks that are not drawn (bias, balun, gatedrv,
 diffamp, outdrv). The model figures come from the real-number model, whose
 parameters the model bench takes from those same netlists at each corner.
 Every figure was printed by one run of `signoff run signoff/gleqa.toml` on
-this tree on 2026-12-23, the run that CI makes. The limits are the
+2026-12-23 (report written at 16:34 UTC), the run that CI makes. The limits are the
 specification's, except the rows marked as the project's own.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Bench | Source |
@@ -63,8 +63,8 @@ specification's, except the rows marked as the project's own.
 | Worst setup / hold slack, slow and fast, 5% derate (ns) | at least 0 | 27.63 / 0.18 | | | flow | routed logic |
 | Violations after detailed routing | 0 | 0 | | | flow | routed logic |
 
-In the transient rows of the tran and level_top benches the symbol logic
-drives the I and Q pins through ngspice's d_cosim bridge. The carrier rejection misses the 40 dB of the
+In that run the symbol logic drove the I and Q pins of the tran and
+level_top benches through ngspice's d_cosim bridge. The carrier rejection misses the 40 dB of the
 specification's stretch row at every corner, and is printed and gates
 nothing (datasheet, section 6). The logic and flow rows have no corner of
 their own. The logic bench runs in Icarus Verilog, and the flow times the
