@@ -155,9 +155,9 @@ fast_cold             ff       bcs         1.32     -40     make level
 4.1 Figures at the locked corners
 ---------------------------------
 
-The table gives the figures printed by one run of
-``signoff run signoff/gleqa.toml`` on 2026-12-23 (report written at
-16:34 UTC), all from the extracted core. Phase figures are taken after the VTUNE search of each band
+The table gives the figures printed by ``signoff run signoff/gleqa.toml``
+in the CI run of ``.ci/run`` on a clean clone on 2026-12-23 (report written
+at 17:02 UTC), all from the extracted core. Phase figures are taken after the VTUNE search of each band
 and are the worst of the three frequencies of each band and of both bands.
 The limits are the specification's, except the last row, which is the
 project's own row on the carrier range. A blank cell was not run.
@@ -176,14 +176,15 @@ S11 over both bands (dB)                       at most -7    -13.6         -13.4
 Power, worse band (mW)                         at most 40    35.8                                      power
 Transient step error at -20 dBm (deg)          at most 5     0.77          0.70          1.12          tran
 Transient amplitude spread at -20 dBm (dB)     printed       0.28          0.39          0.33          tran
-Transient step error at -12 dBm (deg)          at most 5     1.72          1.89          2.15          level_top
+Transient step error at -12 dBm (deg)          at most 5     1.77          1.95          2.14          level_top
 =============================================  ============  ============  ============  ============  =========
 
 The power bench gives 35.8 mW with BAND = 0 and 35.7 mW with BAND = 1 at tt.
 The transient rows come from the symbols 0, 90, 180, 270 and 0 at 28 Msym/s
-at band centre. In this run ``gleqa_ctrl`` drove the I and Q pins of both
-benches through ngspice's d_cosim bridge in Icarus Verilog, with reset from
-t = 0 and data changing half a clock away from the sampling edge. Each phase is taken against the incident
+at band centre. In this run ``gleqa_ctrl`` drove the I and Q pins of the tran
+bench through ngspice's d_cosim bridge in Icarus Verilog, with reset from
+t = 0 and data changing half a clock away from the sampling edge. The
+level_top bench drives the pins from plain sources with the same edges. Each phase is taken against the incident
 carrier and checked against the symbol expected in its window. The -12 dBm
 row runs the same sequence at the low and high edge of each band. The gain
 at fast_hot, 0.23 dB, is low because the long resistor channels that hold
@@ -335,15 +336,15 @@ section 4.1.
 =============================================  ============  ============  ============  ============
 Figure                                         Limit         tt            slow_cold     fast_hot
 =============================================  ============  ============  ============  ============
-Agreement with the transistors (deg)           at most 1.5   0.38          0.48          0.26
-Model phase step error, tran sequence (deg)    at most 5     0.78          1.25          1.00
-Model gain, tran sequence (dB)                 at least -10  2.47          4.36          0.34
-Model amplitude spread, tran sequence (dB)     printed       0.27          0.38          0.36
-EVM, PRBS-9 at 56 Mb/s, worse level (%)        at most 5     1.27          1.94          1.93
-Carrier rejection, square wave (dB)            at least 40   38.7          39.7          33.5
-Transition time constant, +90 deg step (ns)    printed       0.49          0.74          0.37
-Transition time constant, -90 deg step (ns)    printed       0.47          0.59          0.43
-Transition time constant, 180 deg step (ns)    printed       0.55          0.64          0.45
+Agreement with the transistors (deg)           at most 1.5   0.34          0.38          0.24
+Model phase step error, tran sequence (deg)    at most 5     0.69          1.07          0.98
+Model gain, tran sequence (dB)                 at least -10  2.49          4.38          0.35
+Model amplitude spread, tran sequence (dB)     printed       0.27          0.38          0.37
+EVM, PRBS-9 at 56 Mb/s, worse level (%)        at most 5     1.28          1.97          1.97
+Carrier rejection, square wave (dB)            at least 40   38.4          37.9          33.6
+Transition time constant, +90 deg step (ns)    printed       0.52          0.69          0.43
+Transition time constant, -90 deg step (ns)    printed       0.47          0.60          0.43
+Transition time constant, 180 deg step (ns)    printed       0.52          0.66          0.44
 =============================================  ============  ============  ============  ============
 
 Agreement is the largest difference of symbol phase error between model and
@@ -351,14 +352,14 @@ transistors over the symbols, both bands and both levels. The EVM and
 carrier rejection rows are the specification's stretch rows, which are
 printed and gate nothing. EVM meets its row at every corner. Carrier
 rejection misses the 40 dB of its row at every corner (the worse band is
-given), and reaches it only in the low band at tt (40.9 dB) and the high band
-at slow_cold (41.1 dB). The square wave alternates symbols 90 and 270, so the
+given), and reaches it only in the high band at slow_cold (40.4 dB). The square wave alternates symbols 90 and 270, so the
 carrier left over is set by how far those two symbols are from antiphase. In
 the static AC figures of the same run they are 1.5 deg from antiphase at
 fast_hot in the high band, which alone limits the rejection to about
 37.5 dB. No change to the circuit has been tried for this row. The model
 step and model gain rows are the project's own rows, with the
-specification's limits for the transistors. Each time constant is the
+specification's limits for the transistors. The model gain row is held at
+fast_hot, where the gain is lowest; the other corners are printed. Each time constant is the
 largest of its kind over both bands.
 
 .. figure:: figures/spectrum.png

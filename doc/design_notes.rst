@@ -311,3 +311,18 @@ and the logic had no ports), so the bench passes its absolute path.
 A 140 um die left a core of 99.8 um by 94.5 um after snapping to the rows,
 under the 100 um that the kit's power ring needs. The die is now 150 um on a
 side, which gives a core of 109.4 um by 105.8 um.
+
+4.5 CI over its budget
+----------------------
+
+The first clean-clone CI run with the model, the logic and the flow took
+38 min 18 s. The level_top bench ran its four transients one after another,
+each with the logic co-simulated, and was last to finish, and the model
+fault reran the whole model bench at three corners after the rows. The
+level_top bench now runs its four transients at once from plain sources with
+the same edges, the model bench uses shorter lead-ins and steps (its
+repeated first symbol still settles within 0.016 deg), and the model's own
+gain row, which the model fault fails, is held at fast_hot, where the gain
+is lowest. The next run took 25 min 29 s. The same first run also ended in
+SIGNOFF FAIL on a pending entry for the missed carrier rejection stretch
+row, because a stretch row fails nothing. The row is printed instead.

@@ -109,7 +109,8 @@ The table lists each failing case, its severity and its fix.
      - Reset from t = 0, set bridge levels and edges, data half a clock from
        the sampling edge, one lead-in symbol, each phase checked against the
        symbol expected in its window.
-     - tran bench checks each symbol; Icarus reset test (logic not built)
+     - tran bench with gleqa_ctrl through d_cosim checks each symbol;
+       Icarus reset test (logic bench)
    * - R11
      - CI time budget left out the p1db transients.
      - minor
@@ -161,7 +162,8 @@ The table lists each failing case, its severity and its fix.
        and the spectrum, because PRBS-9 data also steps by 180 deg.
      - moderate
      - The model bench measures 90 deg and 180 deg steps at each corner.
-     - open: the model bench is not built
+     - model bench, transition time of every ordered symbol step at each
+       corner
    * - R17
      - The mismatch run reported phase only, which the symmetric selector and
        the trim make nearly immune. Mismatch moves the untrimmed amplitude
@@ -196,7 +198,9 @@ The table lists each failing case, its severity and its fix.
      - Reset to all ones, two bits a clock, a bench with an independent
        model that counts symbols and transitions, and an EVM measurement
        that fails a record with a symbol missing.
-     - open: the logic and the EVM measurement are not built
+     - logic bench (bit by bit against its own PRBS-9, symbol and
+       transition counts); EVM test of a record with a symbol missing;
+       planted logic fault
    * - R21
      - A model whose phase does not move with carrier level cannot agree
        with the transistors at the top of the range.
@@ -204,7 +208,7 @@ The table lists each failing case, its severity and its fix.
      - The model takes the phase of each symbol pair against level from
        stepped-amplitude transients, and agreement is taken at the nominal
        level and at the top of the range.
-     - open: the model bench is not built
+     - model bench, phase_agree_deg at -20 dBm and -12 dBm in both bands
    * - R22
      - The network has only two-fold symmetry, so a rotationally symmetric
        placement balances within a pair and leaves the pair sums free. One
@@ -230,7 +234,7 @@ The table lists each failing case, its severity and its fix.
      - moderate
      - The model measures the transition for +90, -90 and both 180 deg
        steps.
-     - open: the model bench is not built
+     - model bench, one time constant for each of the 12 ordered steps
    * - R25
      - Minor cases: EVM normalisation (power, not least squares), the CI
        budget of about 20 minutes once every fault reruns its rows, and the
@@ -239,7 +243,8 @@ The table lists each failing case, its severity and its fix.
      - minor
      - The plan names a power normalisation. The selector comment says that
        the PH side sits on the middle diffusion, and the layout draws it so.
-     - EVM open with the model; LVS of the core; CI duration in the README
+     - EVM tests (17.43% for a 10 deg rotation); LVS of the core; CI
+       duration in the README
    * - R26
      - Later change: the chain as built gave -4.6 dB at tt and an output
        P1dB of -8.4 dBm at 2.44 GHz, with the CG device compressing first.
@@ -260,8 +265,7 @@ The table lists each failing case, its severity and its fix.
 
 The runs below were made on the extracted core with the long-channel network
 of R14, and on the schematics of the blocks that are not drawn, except where
-the table says otherwise. The model and the logic do not exist yet, so their
-rows are open. The table gives each run and what it showed.
+the table says otherwise. The table gives each run and what it showed.
 
 .. list-table::
    :header-rows: 1
@@ -282,10 +286,11 @@ rows are open. The table gives each run and what it showed.
    * - p1db bench at 1.73 GHz and 2.44 GHz
      - tt, slow_cold, fast_hot
      - op1db at least -3.9 dBm (R1, R5, R6, R26)
-   * - tran bench at -20 dBm
+   * - tran bench at -20 dBm, data pins driven by gleqa_ctrl through
+       d_cosim
      - tt, slow_cold, fast_hot
-     - step error 0.76, 0.69 and 1.12 deg, each symbol checked against the
-       one expected in its window (R9, R10 in part)
+     - step error 0.77, 0.70 and 1.12 deg, each symbol checked against the
+       one expected in its window (R9, R10)
    * - level_top bench at -12 dBm, both edges of each band
      - tt, slow_cold, fast_hot
      - step error 1.77, 1.95 and 2.14 deg (R14, R18)
@@ -313,6 +318,35 @@ rows are open. The table gives each run and what it showed.
    * - planted faults core_unit_wrong_node and selector_gate_slip
      - the core configuration, in CI
      - both caught by LVS
+   * - model bench
+     - tt, slow_cold, fast_hot
+     - agreement with the transistors 0.34, 0.38 and 0.24 deg over both
+       bands at -20 dBm and -12 dBm (R21); transition time constants of the
+       12 ordered steps, at most 0.52, 0.69 and 0.44 ns, with +90, -90 and
+       180 deg steps printed apart (R16, R24); EVM at most 1.97% from one
+       PRBS-9 period, carrier rejection 33.6 dB at worst against the
+       stretch row's 40 dB
+   * - logic bench and reset test (Icarus)
+     - none
+     - 0 failures over 671 checked symbols, 128, 128, 128 and 127 symbols
+       and all 16 transitions in one PRBS-9 period, 0 unknown output bits
+       after reset (R10, R20)
+   * - pytest of the logic bench with planted generator bugs
+     - none
+     - reset to zero, one bit on both pins, an x^4 tap and an output left
+       out of reset each fail the bench (R20)
+   * - EVM and carrier rejection tests
+     - none
+     - a 10 deg rotation gives 17.43% without and 0% with carrier-phase
+       correction, a record with a symbol missing fails (R20, R25)
+   * - flow of gleqa_ctrl
+     - the flow's slow and fast Liberty corners, 5% derate
+     - setup slack 27.63 ns, hold slack 0.18 ns, no routing violations
+   * - planted faults diffamp_gain_stage_width and ctrl_wrong_tap
+     - gleqa configuration, in CI
+     - the first moves the model's gain to -11.6 dB at fast_hot and fails
+       the model's own gain row, the second fails the logic bench with
+       995 failed checks
 
-The duration of the last full CI run is given in the README. Still open: R10 needs the logic in the tran bench and the Icarus reset
-test, and R16, R20, R21 and R24 need the model and the logic.
+The duration of the last full CI run is given in the README. No finding is
+left open.

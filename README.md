@@ -35,8 +35,9 @@ polyphase network, the selector and the phase wires between them) and from
 the schematics of the blocks that are not drawn (bias, balun, gatedrv,
 diffamp, outdrv). The model figures come from the real-number model, whose
 parameters the model bench takes from those same netlists at each corner.
-Every figure was printed by one run of `signoff run signoff/gleqa.toml` on
-2026-12-23 (report written at 16:34 UTC), the run that CI makes. The limits are the
+Every figure was printed by `signoff run signoff/gleqa.toml` in the CI run
+of `.ci/run` on a clean clone of this tree with an empty HOME on 2026-12-23
+(report written at 17:02 UTC). The limits are the
 specification's, except the rows marked as the project's own.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Bench | Source |
@@ -52,19 +53,20 @@ specification's, except the rows marked as the project's own.
 | Power, worst band (mW) | at most 40 | 35.8 | | | power | extracted core |
 | Four-symbol transient at -20 dBm, worst step error (deg) | at most 5 | 0.77 | 0.70 | 1.12 | tran | extracted core |
 | Four-symbol transient at -20 dBm, amplitude spread (dB) | printed | 0.28 | 0.39 | 0.33 | tran | extracted core |
-| Four-symbol transient at -12 dBm, band edges, worst step error (deg) | at most 5 (project row) | 1.72 | 1.89 | 2.15 | level_top | extracted core |
-| Model against transistors, symbol phase error (deg) | at most 1.5 | 0.38 | 0.48 | 0.26 | model | model and extracted core |
-| Model phase step error, tran sequence at -20 and -12 dBm (deg) | at most 5 (project row) | 0.78 | 1.25 | 1.00 | model | model |
-| Model gain, tran sequence at -20 and -12 dBm (dB) | at least -10 (project row) | 2.47 | 4.36 | 0.34 | model | model |
-| EVM, PRBS-9 at 56 Mb/s, worse of -20 and -12 dBm (%) | at most 5 (stretch) | 1.27 | 1.94 | 1.93 | model | model |
-| Carrier rejection, square-wave data (dB) | at least 40 (stretch) | 38.7 | 39.7 | 33.5 | model | model |
+| Four-symbol transient at -12 dBm, band edges, worst step error (deg) | at most 5 (project row) | 1.77 | 1.95 | 2.14 | level_top | extracted core |
+| Model against transistors, symbol phase error (deg) | at most 1.5 | 0.34 | 0.38 | 0.24 | model | model and extracted core |
+| Model phase step error, tran sequence at -20 and -12 dBm (deg) | at most 5 (project row) | 0.69 | 1.07 | 0.98 | model | model |
+| Model gain, tran sequence at -20 and -12 dBm (dB) | at least -10 (project row, fast_hot) | 2.49 | 4.38 | 0.35 | model | model |
+| EVM, PRBS-9 at 56 Mb/s, worse of -20 and -12 dBm (%) | at most 5 (stretch) | 1.28 | 1.97 | 1.97 | model | model |
+| Carrier rejection, square-wave data (dB) | at least 40 (stretch) | 38.4 | 37.9 | 33.6 | model | model |
 | Logic bench, failed checks / symbols checked | 0 / at least 511 | 0 / 671 | | | logic | Icarus |
 | Unknown output bits after reset | 0 | 0 | | | logic | Icarus |
 | Worst setup / hold slack, slow and fast, 5% derate (ns) | at least 0 | 27.63 / 0.18 | | | flow | routed logic |
 | Violations after detailed routing | 0 | 0 | | | flow | routed logic |
 
-In that run the symbol logic drove the I and Q pins of the tran and
-level_top benches through ngspice's d_cosim bridge. The carrier rejection misses the 40 dB of the
+In that run the symbol logic drove the I and Q pins of the tran bench
+through ngspice's d_cosim bridge. The level_top bench drives them from plain
+sources with the same edges, because it studies the carrier level alone. The carrier rejection misses the 40 dB of the
 specification's stretch row at every corner, and is printed and gates
 nothing (datasheet, section 6). The logic and flow rows have no corner of
 their own. The logic bench runs in Icarus Verilog, and the flow times the
@@ -143,13 +145,13 @@ these and the others (S11, the VTUNE sweep and the transient symbols).
 ![Compression at 2.44 GHz](doc/figures/p1db.png)
 ![Model spectrum at tt](doc/figures/spectrum.png)
 
-The run of `signoff run signoff/gleqa.toml` behind section 1 ended in
-SIGNOFF FAIL, which is not a sign-off. Every binding row, every row of the project and the EVM
-stretch row were met, and the two planted faults of this configuration were
-caught. The one failing item is the entry for the carrier rejection row in
-`signoff/pending`, which signoff asks to be removed because a stretch row
-fails nothing. `signoff run signoff/core.toml` and `signoff run
-signoff/crossings.toml` ended in SIGNOFF PASS in their last runs.
+In the CI run behind section 1, `signoff run` ended in SIGNOFF PASS on
+every configuration: signoff/gleqa.toml, signoff/core.toml and
+signoff/crossings.toml. Every binding row, every row of the project and the
+EVM stretch row were met, and the four planted faults (two in circuits, one
+in the layout of the core and one in the logic) were caught. The carrier
+rejection stretch row is missed and printed, and gates nothing.
+signoff/pending is empty.
 
 ## 2. Use
 
@@ -239,13 +241,15 @@ row.
 
 ## 5. CI
 
-`.ci/run` checks that ngspice, signoff, make, Python, Magic, Netgen, KLayout,
-the kit and KLayout's Python module are present, installs NumPy and pytest,
-and runs `make test`, which draws the core before sign-off. Its last full
-run, on a clean clone with an empty HOME on 8 cores, took 13 min 44 s (about
-76 core-minutes). It ended with SIGNOFF PASS for `signoff/core.toml` and
-`signoff/crossings.toml` and SIGNOFF OPEN for `signoff/gleqa.toml`, whose
-open rows are all on the pending list.
+`.ci/run` checks that ngspice, signoff, make, Python, Magic, Netgen,
+KLayout, Icarus Verilog, Yosys, OpenROAD, patch, the flow scripts at
+`$FLOW_HOME`, ngspice's d_cosim bridge for Icarus, the kit and KLayout's
+Python module are present, installs NumPy and pytest, and runs `make test`,
+which draws the core before sign-off. Its last full run, on a clean clone
+with an empty HOME on 8 cores on 2026-12-23, took 25 min 29 s, of which
+`signoff run signoff/gleqa.toml` took about 19 min for its rows and 5 min
+for its two planted faults. It ended with SIGNOFF PASS for
+`signoff/gleqa.toml`, `signoff/core.toml` and `signoff/crossings.toml`.
 
 ## 6. Layout
 
