@@ -29,6 +29,9 @@ VTUNE_UNTUNED = 0.64
 
 SYMBOL_PERIOD = 1 / 28e6
 
+# data pin edges
+DATA_EDGE = 100e-12
+
 
 def environment():
     """Corner settings that signoff passes to a command bench."""
@@ -74,6 +77,21 @@ Rq     qlev  q     100
 Xdut   rfin  rfout i q band vtune iref vdd 0 gleqa
 Rload  rfout 0     50
 """
+
+
+def pwl_sources(vdd, schedule):
+    """PWL for I and Q with 100 ps edges from a list of (time, symbol)."""
+    waves = []
+    for bit in range(2):
+        value = SYMBOLS[schedule[0][1]][bit] * vdd
+        points = [(0.0, value)]
+        for time, symbol in schedule[1:]:
+            new = SYMBOLS[symbol][bit] * vdd
+            points += [(time, value), (time + DATA_EDGE, new)]
+            value = new
+        waves.append(" ".join(f"{t:.6e} {v:.4f}" for t, v in points))
+    return (f"Vi     ilev  0     pwl({waves[0]})\n"
+            f"Vq     qlev  0     pwl({waves[1]})")
 
 
 def run_ngspice(env, name, deck):

@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from fixture import (BANDS, SYMBOLS, SYMBOL_PERIOD, MeasurementError, circuit,
-                     environment, run_ngspice)
+                     environment, pwl_sources, run_ngspice)
 from meas import evm, figures, phase, record, spectrum, tone, transition
 import level
 import modelsim
@@ -60,21 +60,6 @@ KINDS = {
 # ----------------------------------------------------------------------------
 # transistor runs
 # ----------------------------------------------------------------------------
-def pwl_sources(vdd, schedule):
-    """PWL for I and Q with 100 ps edges from a list of (time, symbol)."""
-    waves = []
-    for bit in range(2):
-        value = SYMBOLS[schedule[0][1]][bit] * vdd
-        points = [(0.0, value)]
-        for time, symbol in schedule[1:]:
-            new = SYMBOLS[symbol][bit] * vdd
-            points += [(time, value), (time + EDGE, new)]
-            value = new
-        waves.append(" ".join(f"{t:.6e} {v:.4f}" for t, v in points))
-    return (f"Vi     ilev  0     pwl({waves[0]})\n"
-            f"Vq     qlev  0     pwl({waves[1]})")
-
-
 def transient(env, band_name, vtune, freq, schedule, carrier_lines, stop, name):
     """One transient of the chip, record of V(RFOUT) and the incident wave."""
     band = BANDS[band_name]

@@ -11,7 +11,7 @@ import sys
 import numpy as np
 
 from fixture import (BANDS, ROOT, SYMBOLS, SYMBOL_PERIOD, MeasurementError,
-                     circuit, environment, run_ngspice)
+                     circuit, environment, pwl_sources, run_ngspice)
 from meas import figures, record, tone
 import trim
 
@@ -143,17 +143,8 @@ def check_logic(folder, name):
 
 def plain_sources(vdd):
     """PWL for I and Q with 100 ps edges where the logic would move the pins."""
-    waves = []
-    for bit in range(2):
-        level = SYMBOLS[SEQUENCE[0]][bit] * vdd
-        points = [(0.0, level)]
-        for (start, _), symbol in zip(windows()[1:], SEQUENCE[1:]):
-            new = SYMBOLS[symbol][bit] * vdd
-            points += [(start, level), (start + EDGE, new)]
-            level = new
-        waves.append(" ".join(f"{t:.6e} {v:.4f}" for t, v in points))
-    return (f"Vi     ilev  0     pwl({waves[0]})\n"
-            f"Vq     qlev  0     pwl({waves[1]})")
+    starts = [0.0] + [start for start, _ in windows()[1:]]
+    return pwl_sources(vdd, list(zip(starts, SEQUENCE)))
 
 
 def run_band(env, band_name, vtune, freq=None, amplitude=SOURCE_AMPLITUDE, name=None,
