@@ -157,7 +157,7 @@ fast_cold             ff       bcs         1.32     -40     make level
 
 The table gives the figures printed by ``signoff run signoff/gleqa.toml``
 in the CI run of ``.ci/run`` on a clean clone on 2026-12-23 (report written
-at 17:02 UTC), all from the extracted core. Phase figures are taken after the VTUNE search of each band
+at 17:29 UTC), all from the extracted core. Phase figures are taken after the VTUNE search of each band
 and are the worst of the three frequencies of each band and of both bands.
 The limits are the specification's, except the last row, which is the
 project's own row on the carrier range. A blank cell was not run.

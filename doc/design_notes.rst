@@ -323,6 +323,6 @@ level_top bench now runs its four transients at once from plain sources with
 the same edges, the model bench uses shorter lead-ins and steps (its
 repeated first symbol still settles within 0.016 deg), and the model's own
 gain row, which the model fault fails, is held at fast_hot, where the gain
-is lowest. The next run took 25 min 29 s. The same first run also ended in
+is lowest. The next two runs took 25 min 29 s and 24 min 38 s. The same first run also ended in
 SIGNOFF FAIL on a pending entry for the missed carrier rejection stretch
 row, because a stretch row fails nothing. The row is printed instead.

@@ -37,7 +37,7 @@ diffamp, outdrv). The model figures come from the real-number model, whose
 parameters the model bench takes from those same netlists at each corner.
 Every figure was printed by `signoff run signoff/gleqa.toml` in the CI run
 of `.ci/run` on a clean clone of this tree with an empty HOME on 2026-12-23
-(report written at 17:02 UTC). The limits are the
+(report written at 17:29 UTC). The limits are the
 specification's, except the rows marked as the project's own.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Bench | Source |
@@ -246,8 +246,8 @@ KLayout, Icarus Verilog, Yosys, OpenROAD, patch, the flow scripts at
 `$FLOW_HOME`, ngspice's d_cosim bridge for Icarus, the kit and KLayout's
 Python module are present, installs NumPy and pytest, and runs `make test`,
 which draws the core before sign-off. Its last full run, on a clean clone
-with an empty HOME on 8 cores on 2026-12-23, took 25 min 29 s, of which
-`signoff run signoff/gleqa.toml` took about 19 min for its rows and 5 min
+with an empty HOME on 8 cores on 2026-12-23, took 24 min 38 s, of which
+`signoff run signoff/gleqa.toml` took about 18 min for its rows and 5 min
 for its two planted faults. It ended with SIGNOFF PASS for
 `signoff/gleqa.toml`, `signoff/core.toml` and `signoff/crossings.toml`.
 
