@@ -303,7 +303,10 @@ every output change and d_cosim reported a time reversal, printed as an error
 line while ngspice still exited with 0. The outputs now follow the clock by
 100 ps, and the tran bench fails on any d_cosim error in its log. Passing the
 compiled design by a relative name also failed silently (vvp found no image
-and the logic had no ports), so the bench passes its absolute path.
+and the logic had no ports), so the bench passes its absolute path. With
+the image deleted, the test of that case hung: vvp under d_cosim waited
+for ever instead of failing. The bench now checks that the image exists
+before it starts ngspice.
 
 4.4 Flow die size
 -----------------
