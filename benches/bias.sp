@@ -19,6 +19,7 @@ Ri     ilev  i     100
 Rq     qlev  q     100
 Rsrc   rfin  0     50
 Rload  rfout 0     50
+Rcal   cal   0     100
 
 * one supply branch a block
 Vsbias  vdd sbias  0
@@ -30,7 +31,7 @@ Vsout   vdd sout   0
 Xbias   iref nb vcg vcs vpair sbias 0                 bias
 Xbalun  rfin outp outn nb vcg vcs sbalun 0            balun
 Xcore   outp outn selp seln s0 s1 s2 s3 vtune bandn 0 core
-Xdrv    i q band s0 s1 s2 s3 bandn sdrv 0             gatedrv
+Xdrv    i q band cal s0 s1 s2 s3 bandn sdrv 0         gatedrv
 Xamp    selp seln ampout nb vcs vpair samp 0          diffamp
 Xout    ampout rfout nb sout 0                        outdrv
 

@@ -74,7 +74,8 @@ Ri     ilev  i     100
 Rq     qlev  q     100
 
 * device under test
-Xdut   rfin  rfout i q band vtune iref vdd 0 gleqa
+Rcal   cal   0     100
+Xdut   rfin  rfout i q band vtune iref cal vdd 0 gleqa
 Rload  rfout 0     50
 """
 

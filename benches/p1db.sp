@@ -32,7 +32,8 @@ Bindex index 0     V = floor(max(time - tlead, 0) / tstep)
 Bamp   amp   0     V = 2 * sqrt(0.1 * pow(10, (pstart + v(index)) / 10))
 Bsrc   src   0     V = v(amp) * sin(2 * pi * fcar * time)
 Rsrc   src   rfin  50
-Xdut   rfin  rfout i q band vtune iref vdd 0 gleqa
+Rcal   cal   0     100
+Xdut   rfin  rfout i q band vtune iref cal vdd 0 gleqa
 Rload  rfout 0     50
 
 * The run stops just short of step n = steps, which would hold one sample.

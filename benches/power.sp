@@ -20,7 +20,8 @@ Rq     qlev  q     100
 * carrier at -10 dBm incident from 50 ohm
 Vrf    src   0     sin(0 0.2 2.44e9)
 Rsrc   src   rfin  50
-Xdut   rfin  rfout i q band vtune iref vdd 0 gleqa
+Rcal   cal   0     100
+Xdut   rfin  rfout i q band vtune iref cal vdd 0 gleqa
 Rload  rfout 0     50
 
 .control

@@ -20,7 +20,8 @@ Rq     qlev  q     100
 * 50 ohm port and load
 Vrf    src   0     dc 0 ac 1
 Rsrc   src   rfin  50
-Xdut   rfin  rfout i q band vtune iref vdd 0 gleqa
+Rcal   cal   0     100
+Xdut   rfin  rfout i q band vtune iref cal vdd 0 gleqa
 Rload  rfout 0     50
 
 .control
