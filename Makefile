@@ -5,7 +5,7 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/gleqa.toml
 
-.PHONY: test pytest layout signoff tran trim crossings level plots clean
+.PHONY: test pytest layout signoff tran trim crossings level temperature plots clean
 
 PYTHON_EXE ?= python3
 
@@ -63,6 +63,12 @@ level:
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for corner in tt slow_cold fast_hot fast_cold; do cat build/level/$$corner.out; done; \
 	python3 doc/level.py || status=1; exit $$status
+
+# tuned VTUNE over temperature and a held VTUNE at -40 and 85 C, then its table
+temperature:
+	$(SIGNOFF) sim $(CONFIG) temperature --corner tt --samples 0 --out build/temperature
+	@grep -E '^(tuned|held|lo band|hi band)' build/temperature/spec/temperature/tt/command.log
+	python3 doc/temperature.py
 
 # datasheet plots and VTUNE table from fresh runs at the corners and crossings
 # The model spectrum is read from the last signoff run of gleqa.toml.

@@ -21,14 +21,17 @@ def static_data(symbol, vdd):
     return f"Vi     ilev  0     {i * vdd}\nVq     qlev  0     {q * vdd}"
 
 
-def evaluate(env, band_name, vtunes, tag):
+def evaluate(env, band_name, vtunes, tag, temp=None):
     """AC of the four static symbols at each VTUNE, one ngspice run.
 
     Returns {vtune: (ratios[symbol][freq])} with ratio = V(RFOUT)/V(incident).
+    A temperature other than the corner's is set by ngspice's temp option.
     """
     band = BANDS[band_name]
     first, _, last = band["freqs"]
     lines = ["set wr_singlescale", "set wr_vecnames"]
+    if temp is not None:
+        lines.append(f"option temp={temp}")
     files = {}
     for index, vtune in enumerate(vtunes):
         for symbol, (i, q) in enumerate(SYMBOLS):
@@ -59,11 +62,13 @@ def evaluate(env, band_name, vtunes, tag):
     return results
 
 
-def tune(env, band_name):
+def tune(env, band_name, temp=None):
     """Search VTUNE for a zero tuning error in one band."""
     vdd = env["vdd"]
     grid = [float(v) for v in np.linspace(0.0, vdd, COARSE_POINTS)]
-    cache = {v: figures(r)["tuning"] for v, r in evaluate(env, band_name, grid, f"{band_name}_grid").items()}
+    prefix = band_name if temp is None else f"{band_name}_{temp:+.0f}c"
+    cache = {v: figures(r)["tuning"]
+             for v, r in evaluate(env, band_name, grid, f"{prefix}_grid", temp).items()}
     for v in grid:
         print(f"sweep {band_name} band: vtune {v:.4f} V, tuning error {cache[v]:+.3f} deg")
     count = [0]
@@ -72,12 +77,12 @@ def tune(env, band_name):
         if vtune in cache:
             return cache[vtune]
         count[0] += 1
-        ratios = evaluate(env, band_name, [vtune], f"{band_name}_step{count[0]}")[vtune]
+        ratios = evaluate(env, band_name, [vtune], f"{prefix}_step{count[0]}", temp)[vtune]
         return figures(ratios)["tuning"]
 
     result = search.find_zero(error, 0.0, vdd, SEARCH_POINTS, tol=1e-3, coarse=COARSE_POINTS)
     low, high = result.bracket
-    print(f"vtune {band_name} band: bracket {low:.4f} V to {high:.4f} V after {result.calls} points")
+    print(f"vtune {prefix} band: bracket {low:.4f} V to {high:.4f} V after {result.calls} points")
     return result.value
 
 
