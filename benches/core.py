@@ -37,12 +37,12 @@ def circuit(env, bandn, vtune):
 * supply and reference
 Vdd    vdd   0     {env['vdd']}
 Iref   vdd   iref  50u
-Xbias  iref  nb    vcg   vcs   vpair vdd 0 bias
+Xbias  iref  nb    vcg   vcs   vpair vp  vdd 0 bias
 
 * carrier from 50 ohm into the balun
 Vrf    src   0     dc 0 ac 1
 Rsrc   src   rfin  50
-Xbalun rfin  outp  outn  nb    vcg   vcs   vdd 0 balun
+Xbalun rfin  outp  outn  nb    vcg   vdd 0 balun
 
 * tuning, band and select lines through 100 ohm
 Vtune  vtune 0     {vtune}

@@ -48,12 +48,45 @@ def environment():
     }
 
 
-def circuit(env, band, vtune, data_sources):
+# DAC code width and the detector control pins
+CODE_BITS = 10
+CONTROLS  = ("cal", "dsign", "dreset", "dstrobe")
+
+
+def held_low(names=CONTROLS):
+    """Control pins held at VSS through 100 ohm."""
+    return "\n".join(f"R{name:<6} {name:<7} 0     100" for name in names)
+
+
+def code_pins(vdd, code):
+    """DACEN and CODE pins through 100 ohm; None holds the DAC off."""
+    if code is None:
+        lines = ["Rdacen dacen   0     100"]
+        bits = [0] * CODE_BITS
+    else:
+        if not 0 <= code < 2 ** CODE_BITS:
+            raise MeasurementError(f"DAC code {code} outside 0 to {2 ** CODE_BITS - 1}")
+        lines = [f"Vdacen enlev   0     {vdd}", "Rdacen enlev   dacen 100"]
+        bits = [(code >> k) & 1 for k in range(CODE_BITS)]
+    for k, bit in enumerate(bits):
+        lines.append(f"Vc{k:<4} c{k}lev  0     {bit * vdd}")
+        lines.append(f"Rc{k:<4} c{k}lev  c{k}    100")
+    return "\n".join(lines)
+
+
+CODE_NETS = " ".join(f"c{k}" for k in range(CODE_BITS))
+
+
+def circuit(env, band, vtune, data_sources, controls=None, code=None):
     """The chip between its bench parts: 50 ohm source and load, IREF, data.
 
-    data_sources holds the lines that drive the nodes ilev, qlev.
+    data_sources holds the lines that drive the nodes ilev, qlev, and controls
+    those that drive cal, dsign, dreset and dstrobe (held low by default).
+    With a DAC code, DACEN is high and the VTUNE pin is left to the DAC;
+    without one, the DAC is off and VTUNE comes from a source.
     """
     top = ROOT / "spice" / "gleqa.spice"
+    tune = f"Vtune  vtune 0     {vtune}" if code is None else "* VTUNE driven by the DAC"
     return f"""\
 .include {env['header']}
 .include {env['netlist']}
@@ -64,7 +97,8 @@ Vdd    vdd   0     {env['vdd']}
 Iref   vdd   iref  50u
 
 * tuning and band pins
-Vtune  vtune 0     {vtune}
+{tune}
+{code_pins(env['vdd'], code)}
 Vband  blev  0     {band * env['vdd']}
 Rband  blev  band  100
 
@@ -73,11 +107,57 @@ Rband  blev  band  100
 Ri     ilev  i     100
 Rq     qlev  q     100
 
+* calibration pins
+{held_low() if controls is None else controls}
+Ccmp   cmp   0     20f
+
 * device under test
-Rcal   cal   0     100
-Xdut   rfin  rfout i q band vtune iref cal vdd 0 gleqa
+Xdut   rfin  rfout i q band vtune iref cal dacen {CODE_NETS} dsign dreset dstrobe cmp vdd 0 gleqa
 Rload  rfout 0     50
 """
+
+
+def dac_code(env, vtune, tag="dac_code"):
+    """The DAC code whose output lies nearest VTUNE at this corner.
+
+    Operating points of the bias block and the DAC alone: the two end codes
+    give a first guess, and the codes either side of it settle the nearest.
+    Returns (code, output in volts).
+    """
+    top = 2 ** CODE_BITS - 1
+
+    def outputs(codes, name):
+        lines = []
+        for index, code in enumerate(codes):
+            for k in range(CODE_BITS):
+                lines.append(f"alter Vc{k} dc = {((code >> k) & 1) * env['vdd']}")
+            lines += ["op", f"let out{index} = v(vtune)", f"echo \"dac output {code} $&out{index}\"",
+                      "destroy all"]
+        deck = (f"gleqa {name}\n.include {env['header']}\n.include {env['netlist']}\n"
+                f"Vdd    vdd   0     {env['vdd']}\nIref   vdd   iref  50u\n"
+                f"Xbias  iref  nb    vcg   vcs   vpair vp vdd 0 bias\n"
+                f"{code_pins(env['vdd'], 0)}\n"
+                f"Xdac   dacen {CODE_NETS} vtune nb vdd 0 tunedac\n"
+                "Cvt    vtune 0     0.25p\n"
+                ".control\n" + "\n".join(lines) + "\n.endc\n.end\n")
+        folder = run_ngspice(env, name, deck)
+        found = {}
+        for line in (folder / f"{name}.log").read_text(errors="replace").splitlines():
+            words = line.split()
+            if len(words) == 4 and words[:2] == ["dac", "output"]:
+                found[int(words[2])] = float(words[3])
+        if sorted(found) != sorted(codes):
+            raise MeasurementError(f"{name}: DAC outputs for {sorted(found)}, expected {sorted(codes)}")
+        return found
+
+    ends = outputs([0, top], f"{tag}_ends")
+    if not ends[0] < vtune < ends[top]:
+        raise MeasurementError(f"VTUNE {vtune:.4f} V outside the DAC range "
+                               f"{ends[0]:.4f} V to {ends[top]:.4f} V")
+    guess = round((vtune - ends[0]) / (ends[top] - ends[0]) * top)
+    near = outputs([c for c in (guess - 1, guess, guess + 1) if 0 <= c <= top], f"{tag}_near")
+    code = min(near, key=lambda c: abs(near[c] - vtune))
+    return code, near[code]
 
 
 def pwl_sources(vdd, schedule):

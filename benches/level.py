@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from fixture import BANDS, MeasurementError, environment
+from fixture import BANDS, MeasurementError, dac_code, environment
 from meas import figures, finite_number, phase
 import tran
 import trim
@@ -120,6 +120,11 @@ def main(argv):
     env = environment()
 
     vtune = {band_name: trim.tune(env, band_name) for band_name in BANDS}
+    code = {}
+    for band_name in BANDS:
+        code[band_name], output = dac_code(env, vtune[band_name], f"dac_code_{band_name}")
+        print(f"{band_name} band: DAC code {code[band_name]} gives {output:.4f} V "
+              f"for the optimum {vtune[band_name]:.4f} V")
     runs = []
     for band_name in BANDS:
         for name in options.frequencies:
@@ -131,7 +136,8 @@ def main(argv):
         band_name, freq, level = point
         tag = f"level_{band_name}_{freq / 1e6:.0f}_{abs(level):.0f}{'m' if level < 0 else 'p'}"
         measured = tran.run_band(env, band_name, vtune[band_name], freq=freq,
-                                 amplitude=source_amplitude(level), name=tag, logic=False)
+                                 amplitude=source_amplitude(level), name=tag, logic=False,
+                                 code=code[band_name])
         return level_figures(measured)
 
     with ThreadPoolExecutor(max_workers=options.jobs) as pool:

@@ -20,8 +20,24 @@ Rq     qlev  q     100
 * 50 ohm port and load
 Vrf    src   0     dc 0 ac 1
 Rsrc   src   rfin  50
-Rcal   cal   0     100
-Xdut   rfin  rfout i q band vtune iref cal vdd 0 gleqa
+* calibration pins, detector and DAC off
+Rcal    cal     0     100
+Rdsign  dsign   0     100
+Rdreset dreset  0     100
+Rdstrobe dstrobe 0     100
+Rdacen  dacen   0     100
+Rc0     c0      0     100
+Rc1     c1      0     100
+Rc2     c2      0     100
+Rc3     c3      0     100
+Rc4     c4      0     100
+Rc5     c5      0     100
+Rc6     c6      0     100
+Rc7     c7      0     100
+Rc8     c8      0     100
+Rc9     c9      0     100
+Ccmp    cmp     0     20f
+Xdut   rfin  rfout i q band vtune iref cal dacen c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 dsign dreset dstrobe cmp vdd 0 gleqa
 Rload  rfout 0     50
 
 .control

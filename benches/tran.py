@@ -11,7 +11,7 @@ import sys
 import numpy as np
 
 from fixture import (BANDS, ROOT, SYMBOLS, SYMBOL_PERIOD, MeasurementError,
-                     circuit, environment, pwl_sources, run_ngspice)
+                     circuit, dac_code, environment, pwl_sources, run_ngspice)
 from meas import figures, record, tone
 import trim
 
@@ -148,11 +148,12 @@ def plain_sources(vdd):
 
 
 def run_band(env, band_name, vtune, freq=None, amplitude=SOURCE_AMPLITUDE, name=None,
-             logic=True):
+             logic=True, code=None):
     """Phasors of the sequence windows, band centre and -20 dBm unless given.
 
     Without logic the pins are driven by plain sources with the same edges,
     which saves the co-simulation where only the carrier level is studied.
+    With a code the DAC drives VTUNE, else a source at vtune does.
     """
     band = BANDS[band_name]
     freq = band["freqs"][1] if freq is None else freq
@@ -164,7 +165,8 @@ def run_band(env, band_name, vtune, freq=None, amplitude=SOURCE_AMPLITUDE, name=
     step = 0.02 / freq
     deck = (f"gleqa tran {band_name} band\n"
             + circuit(env, band["band"], vtune,
-                      logic_sources(env, name, stop) if logic else plain_sources(env["vdd"]))
+                      logic_sources(env, name, stop) if logic else plain_sources(env["vdd"]),
+                      code=code)
             + f"Vrf    src   0     sin(0 {amplitude} {freq})\n"
             + "Rsrc   src   rfin  50\n"
             + ".control\nset wr_singlescale\nset wr_vecnames\n"
@@ -199,7 +201,9 @@ def main():
     results = {}
     for band_name in BANDS:
         vtune = trim.tune(env, band_name)
-        results[band_name] = judge(band_name, run_band(env, band_name, vtune))
+        code, output = dac_code(env, vtune, f"dac_code_{band_name}")
+        print(f"{band_name} band: DAC code {code} gives {output:.4f} V for the optimum {vtune:.4f} V")
+        results[band_name] = judge(band_name, run_band(env, band_name, vtune, code=code))
     print(f"step_err_deg = {max(r['step'] for r in results.values()):.4f}")
     print(f"amp_spread_db = {max(r['spread'] for r in results.values()):.4f}")
     print(f"settle_deg = {max(r['settle'] for r in results.values()):.4f}")

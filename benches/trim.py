@@ -11,6 +11,7 @@ from fixture import (BANDS, SYMBOLS, VTUNE_UNTUNED, MeasurementError, circuit,
                      environment, run_ngspice)
 from meas import record, search
 from meas.figures import band_figures as figures
+from meas.figures import worst_rejection_db
 
 COARSE_POINTS = 17
 SEARCH_POINTS = 30
@@ -91,9 +92,11 @@ def main():
     tuned = {}
     untuned = {}
     vtune = {}
+    statics = []
     for band_name in BANDS:
         vtune[band_name] = tune(env, band_name)
-        tuned[band_name] = figures(evaluate(env, band_name, [vtune[band_name]], f"{band_name}_tuned")[vtune[band_name]])
+        statics.append(evaluate(env, band_name, [vtune[band_name]], f"{band_name}_tuned")[vtune[band_name]])
+        tuned[band_name] = figures(statics[-1])
         untuned[band_name] = figures(evaluate(env, band_name, [VTUNE_UNTUNED], f"{band_name}_untuned")[VTUNE_UNTUNED])
         for key, value in tuned[band_name].items():
             print(f"{band_name} band tuned {key}: {value:.4f}")
@@ -105,6 +108,7 @@ def main():
     print(f"gain_db = {min(t['gain'] for t in tuned.values()):.4f}")
     print(f"vtune_lo_v = {vtune['lo']:.4f}")
     print(f"vtune_hi_v = {vtune['hi']:.4f}")
+    print(f"carrier_rej_ac_db = {worst_rejection_db(statics):.4f}")
 
 
 if __name__ == "__main__":

@@ -8,6 +8,14 @@ from . import MeasurementError, phase
 
 STEP_DEG = 90.0
 
+# First sideband of square-wave data between two symbols against the carrier
+# that their mean leaves, 2/pi of difference over sum. Carrier rejection is
+# quoted this way so that it reads like the model's square-wave figure.
+SQUARE_SIDEBAND_DB = 20 * np.log10(2 / np.pi)
+
+# the two symbols of one square wave on I and Q
+SQUARE_PAIR = (1, 3)
+
 
 def band_figures(ratios):
     """Worst figures of one band from V(RFOUT)/V(incident) per symbol and frequency.
@@ -29,7 +37,30 @@ def band_figures(ratios):
         "imbalance": max(phase.amplitude_imbalance_db(amplitudes[:, f]) for f in columns),
         "gain":      float(20 * np.log10(amplitudes.min())),
         "tuning":    float(np.mean([phase.tuning_error_deg(phases[:, f]) for f in columns])),
+        "rejection": carrier_rejection_db(ratios),
     }
+
+
+def carrier_rejection_db(ratios):
+    """Worst carrier rejection of square-wave data over the frequencies of one band."""
+    try:
+        ratios = np.asarray(ratios, dtype=complex)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError("ratios are not complex numbers") from error
+    if ratios.ndim != 2 or ratios.shape[0] != phase.SYMBOLS or ratios.shape[1] < 1:
+        raise MeasurementError(f"ratios must be 4 symbols by frequencies, got shape {ratios.shape}")
+
+    first, second = SQUARE_PAIR
+    pairs = [phase.pair_rejection_db(ratios[first, f], ratios[second, f]) for f in range(ratios.shape[1])]
+    return float(min(pairs) + SQUARE_SIDEBAND_DB)
+
+
+def worst_rejection_db(bands):
+    """Worst carrier rejection over several bands of ratios."""
+    bands = list(bands)
+    if not bands:
+        raise MeasurementError("no band to judge")
+    return float(min(carrier_rejection_db(ratios) for ratios in bands))
 
 
 def sequence_figures(sequence, measured):

@@ -2,6 +2,8 @@
 # phase.py   Phase and amplitude errors of the four symbols
 # ----------------------------------------------------------------------------
 
+import math
+
 import numpy as np
 
 from . import MeasurementError, finite_array
@@ -75,6 +77,28 @@ def amplitude_imbalance_db(amplitudes):
     if np.any(amplitudes <= 0):
         raise MeasurementError(f"amplitudes must be positive, got {amplitudes.tolist()}")
     return float(20.0 * np.log10(amplitudes.max() / amplitudes.min()))
+
+
+# -- Carrier rejection --------------------------------------------------------
+
+def pair_rejection_db(first, second):
+    """Difference over sum of two opposite symbols, in dB.
+
+    Two exactly opposite symbols leave no carrier and give infinity.
+    """
+    try:
+        first, second = complex(first), complex(second)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"symbols {first!r} and {second!r} are not numbers") from error
+    if not all(np.isfinite([first.real, first.imag, second.real, second.imag])):
+        raise MeasurementError("symbols must be finite")
+
+    difference, total = abs(first - second), abs(first + second)
+    if difference == 0:
+        raise MeasurementError("the two symbols are equal, so there is no modulation")
+    if total == 0:
+        return math.inf
+    return float(20.0 * np.log10(difference / total))
 
 
 def _four(phases):

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * balun.spice   CG-CS active balun with source followers
 * ----------------------------------------------------------------------------
-.subckt balun RFIN OUTP OUTN NB VCG VCS VDD VSS
+.subckt balun RFIN OUTP OUTN NB VCG VDD VSS
 
 * local sink line
 XRnb     NB    NBL   VSS       rppd         w=0.5u l=3.8u           ; 2 kohm from the shared NB line
@@ -15,16 +15,19 @@ XMsin    IN    NBL   VSS   VSS sg13_lv_nmos w=100u l=0.3u  ng=50    ; 50 NB unit
 XMcg     DCG   GCG   IN    VSS sg13_lv_nmos w=100u l=0.3u  ng=50    ; gm + gmb near 20 mS, the 50 ohm match
 XRcgf    VCG   GCG   VSS       rppd         w=0.5u l=5u             ; 2.6 kohm feed from the CG replica
 XCcg     GCG   VSS   cap_cmim         w=60u  l=60u                  ; 5.4 pF, holds the gate at RF ground
-XRdcg    VDD   DCG   VSS       rppd         w=10u  l=3.5u           ; 100 ohm, gain near 2 with the CG gm
+XRdcg    VDD   DCG   VSS       rppd         w=10u  l=3.9u           ; 110 ohm, gain near 2.2 with the CG gm
 
 * common-source branch
 * Its gain matches the CG branch, so the two drains carry equal and opposite
-* signals and the input noise of the CG device cancels.
+* signals and the input noise of the CG device cancels. The CS device is made
+* of NB units like the CG device and its sink, so the two gains track over
+* the corners and the common mode of OUTP and OUTN stays 40 dB below their
+* difference. What is left of it reaches RFOUT as carrier.
 XCcs     IN    GCS   cap_cmim         w=45u  l=45u                  ; 3 pF, 16 ns with the feed
-XRcsf    VCS   GCS   VSS       rppd         w=0.5u l=10u            ; 5.2 kohm feed from the CS replica
-XMcs     DCS   GCS   VSS   VSS sg13_lv_nmos w=84u  l=0.13u ng=42    ; 42 replica fingers, 20 mS like the CG device
-XRdcs    VDD   DCS   VSS       rppd         w=10u  l=3.5u           ; 100 ohm, same as the CG load
-XCdcs    DCS   VSS   cap_cmim         w=6.2u l=6.2u                 ; 60 fF, brings the CS drain within 1 deg of antiphase
+XRcsf    NBL   GCS   VSS       rppd         w=0.5u l=10u            ; 5.2 kohm feed from the sink line
+XMcs     DCS   GCS   VSS   VSS sg13_lv_nmos w=106u l=0.3u  ng=53    ; 53 NB units, 2.65 mA, gm of the CG device plus its gmb
+XRdcs    VDD   DCS   VSS       rppd         w=10u  l=3.9u           ; 110 ohm, same as the CG load
+XCdcg    DCG   VSS   cap_cmim         w=3.5u l=3.5u                 ; 20 fF, matches the CS drain delay
 
 * followers
 XCfp     DCG   GFP   cap_cmim         w=37u  l=37u                  ; 2 pF against 0.1 pF of follower gate

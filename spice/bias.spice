@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * bias.spice   Reference mirrors and replica gate lines
 * ----------------------------------------------------------------------------
-.subckt bias IREF NB VCG VCS VPAIR VDD VSS
+.subckt bias IREF NB VCG VCS VPAIR VP VDD VSS
 
 * reference diode
 XMref    IREF IREF VSS   VSS sg13_lv_nmos w=2u   l=0.3u  ng=1       ; the NB unit, 50 uA in one 2 um finger
