@@ -329,3 +329,54 @@ gain row, which the model fault fails, is held at fast_hot, where the gain
 is lowest. The next two runs took 25 min 29 s and 24 min 38 s. The same first run also ended in
 SIGNOFF FAIL on a pending entry for the missed carrier rejection stretch
 row, because a stretch row fails nothing. The row is printed instead.
+
+5. Calibration hardware
+=======================
+
+The notes below come from ``signoff sim`` runs of single benches at single
+corners while the calibration hardware was designed, and from scratch decks
+that are not kept.
+
+5.1 Carrier rejection set by the balun
+--------------------------------------
+
+The model's square-wave carrier rejection was 38.4, 37.9 and 33.6 dB at tt,
+slow_cold and fast_hot. AC runs of the four static symbols on the extracted
+core, with the output fitted against SELP, SELN and a constant, split the
+carrier into three terms. The balun's output common mode was 36 dB below its
+difference at tt but only 24 to 26 dB below at slow_cold and fast_hot,
+because its CS device, a short-channel replica of the VCS line, and its CG
+device, made of long NB units, moved apart over the corners (the output
+ratio moved +0.8 dB at slow_cold and -1.2 dB at fast_hot). The diff amp
+rejects common mode by only 18 to 19 dB from SEL to RFOUT, so that common
+mode set the carrier at the hot and cold corners. The CS device is now made
+of 53 NB units at the CG current density with its gate fed from the sink
+line, both drain loads are 110 ohm, and a 20 fF capacitor on the CG drain
+replaces the 60 fF trim on the CS drain. The balun's common mode is now 41 to
+51 dB below its difference at every corner, and the model's carrier
+rejection is above 40 dB at every corner.
+
+5.2 Carrier from the core's SEL coupling
+----------------------------------------
+
+With the balun's common mode removed in a scratch deck, the AC carrier
+rejection still stopped near 45 dB as a plain ratio of difference to sum,
+while the schematic core gave 59 to 63 dB. In the extracted core, SELP
+couples 1.05 fF to PH0 and PH270 and 0.56 fF to PH90 and PH180, and SELN the
+mirror. That adds one fixed vector to SELP - SELN in every symbol, which is
+carrier. It holds the AC carrier rejection near 43 dB in the square-wave
+meaning (47 dB as a plain ratio), short of the 45 dB aimed at. It is not
+repaired here, because the core is drawn. Crossing SELP and SELN halfway
+along the phase wires, so that each bus sees the four phase wires equally,
+would remove it.
+
+5.3 VTUNE moved by the carrier
+------------------------------
+
+With the DAC driving VTUNE at code 569 in the power bench (-10 dBm at
+2.44 GHz), the mean of VTUNE sits 2.2 mV above the DAC's own operating point
+at that code. It is taken to be the RF that the four resistor gates couple back
+onto VTUNE, rectified at the buffer output; the path was not traced further.
+A square-law shift would be about a tenth of that at the nominal -20 dBm,
+which was not measured. The search finds the code with the carrier on, so
+such a shift is part of what it tunes out.

@@ -25,16 +25,17 @@ XKbp    clk     clkb    VDD   VDD sg13_lv_pmos w=4u   l=0.13u
 * input coupling and sign-weighted attenuator
 * ----------------------------------------------------------------------------
 * The A and C states (DSIGN high) see the larger shunt capacitor, so the null
-* of the detector moves by a fixed angle. An idle capacitor is shorted to the
-* gate rather than left floating, because a floating plate pumped by the
-* carrier returned its charge at every toggle. Each switch has an equal
-* partner that toggles the other way, so their charge injection cancels.
+* of the detector moves by a fixed angle. A shunt returns to the bypassed bias
+* line vbd, and an idle one is shorted to the gate. Both sit at the gate's DC,
+* so a toggle moves no charge onto the gate, whose DC the weak-inversion
+* detector amplifies about ninefold. Each switch has an equal partner that
+* toggles the other way, so their channel charge cancels.
 XCc     IN      gate          cap_cmim w=6.3u l=6.3u               ; 60 fF, about 25 fF of load on AMPOUT
-XCa     gate    shunta        cap_cmim w=3.845u l=3.845u            ; plus state shunt
-XMag    shunta  signt   VSS   VSS sg13_lv_nmos w=4u l=0.13u ng=2   ; 0.3 kohm, small against the 20 fF shunt
+XCa     gate    shunta        cap_cmim w=3.89u l=3.89u             ; plus state shunt
+XMag    shunta  signt   vbd   VSS sg13_lv_nmos w=4u l=0.13u ng=2   ; 0.3 kohm, small against the 20 fF shunt
 XMas    shunta  signb   gate  VSS sg13_lv_nmos w=2u l=0.13u
 XCb     gate    shuntb        cap_cmim w=3.6u  l=3.6u              ; minus state shunt
-XMbg    shuntb  signb   VSS   VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XMbg    shuntb  signb   vbd   VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XMbs    shuntb  signt   gate  VSS sg13_lv_nmos w=2u l=0.13u
 
 * ----------------------------------------------------------------------------
@@ -42,36 +43,36 @@ XMbs    shuntb  signt   gate  VSS sg13_lv_nmos w=2u l=0.13u
 * ----------------------------------------------------------------------------
 XMpb    pbias   VP      VDD   VDD sg13_lv_pmos w=64u  l=1u ng=8       ; 50 uA VP unit
 XMpbs   vbd     calb    pbias VDD sg13_lv_pmos w=4u   l=0.13u         ; off with CAL low
-XMrep   vbd     vbd     VSS   VSS sg13_lv_nmos w=100u l=0.13u ng=25   ; 25 detectors, 2 uA each
+XMrep   vbd     vbd     VSS   VSS sg13_lv_nmos w=100u l=0.13u ng=25   ; 6.25 times the detector, which then takes 8 uA
 XMoff   vbd     calb    VSS   VSS sg13_lv_nmos w=0.5u l=0.13u         ; holds the detector off with CAL low
+XCbd    vbd     VSS           cap_cmim w=26u  l=26u                  ; 1 pF, RF ground for the shunts
 XRg     vbd     gate    VSS   rppd    w=0.5u  l=95u                   ; 50 kohm, far above the gate reactance
-XMd     det     gate    VSS   VSS sg13_lv_nmos w=4u   l=0.13u         ; 2 uA, weak inversion for the steepest detector law
-XRd     VDD     det     VSS   rppd    w=0.5u  l=285u                  ; 150 kohm, 0.3 V drop leaves the pair's tail its headroom
-XCf     det     VSS           cap_cmim w=4.5u l=4.5u                 ; 30 fF, 5 ns against the state period
+XMd     det     gate    VSS   VSS sg13_lv_nmos w=16u  l=0.13u ng=4    ; 8 uA, weak inversion for the steepest detector law
+XRd     VDD     det     VSS   rppd    w=0.5u  l=71u                   ; 37.5 kohm, 0.3 V drop, and low enough that the pair's kicks die in 2 ns
 
 * ----------------------------------------------------------------------------
 * sampled reference
 * ----------------------------------------------------------------------------
 * The reference tracks the detector during reset and holds the last lead-in
 * state, so the pair sees only the state differences at every carrier level.
-XThn    det     resett  ref   VSS sg13_lv_nmos w=1u   l=0.13u
-XThp    det     resetb  ref   VDD sg13_lv_pmos w=2u   l=0.13u
-XCh     ref     VSS           cap_cmim w=18u  l=18u                  ; 0.5 pF hold
+XThn    det     resett  ref   VSS sg13_lv_nmos w=0.5u l=0.13u
+XThp    det     resetb  ref   VDD sg13_lv_pmos w=1u   l=0.13u
+XCh     ref     VSS           cap_cmim w=11.5u l=11.5u               ; 0.2 pF, settles in the lead-in round
 
 * ----------------------------------------------------------------------------
 * transconductance pair and current loads
 * ----------------------------------------------------------------------------
 * The load gates come from a replica of the tail and one pair side, so the
 * loads return the tail current and the integrators hold their common mode.
-XMp1    dp      det     tail  VSS sg13_lv_nmos w=20u  l=0.5u ng=4     ; weak inversion for the most gm per current
-XMp2    dn      ref     tail  VSS sg13_lv_nmos w=20u  l=0.5u ng=4
+XMp1    dp      det     tail  VSS sg13_lv_nmos w=8u   l=0.3u ng=2     ; small gate, since the detector drives it from 150 kohm
+XMp2    dn      ref     tail  VSS sg13_lv_nmos w=8u   l=0.3u ng=2
 XMts    tail    CAL     tsnk  VSS sg13_lv_nmos w=4u   l=0.13u         ; on the drain side, so it does not degenerate the mirror
 XMt     tsnk    NB      VSS   VSS sg13_lv_nmos w=2u   l=0.3u          ; 50 uA NB unit
 XMl1    dp      vpl     VDD   VDD sg13_lv_pmos w=32u  l=1u ng=4       ; half the replica diode
 XMl2    dn      vpl     VDD   VDD sg13_lv_pmos w=32u  l=1u ng=4
 
 * load replica
-XMrp    vpl     ref     rtail VSS sg13_lv_nmos w=40u  l=0.5u ng=8     ; both pair sides in one
+XMrp    vpl     ref     rtail VSS sg13_lv_nmos w=16u  l=0.3u ng=4     ; both pair sides in one
 XMrs    rtail   CAL     rsnk  VSS sg13_lv_nmos w=4u   l=0.13u
 XMrt    rsnk    NB      VSS   VSS sg13_lv_nmos w=2u   l=0.3u          ; 50 uA NB unit
 XMrl    vpl     vpl     VDD   VDD sg13_lv_pmos w=64u  l=1u ng=8
