@@ -27,7 +27,7 @@ Rdreset dreset  0     100
 Rdstrobe dstrobe 0    100
 
 * DAC on at the code nearest the tt trim optimum, 0.64 V
-.param code = 569
+.param code = 644
 Vdacen  enlev   0     {vdd}
 Rdacen  enlev   dacen 100
 Vc0     c0lev   0     {vdd * (floor(code / 1) - 2 * floor(code / 2))}
