@@ -5,7 +5,7 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/gleqa.toml
 
-.PHONY: test pytest layout signoff tran trim crossings level temperature plots clean
+.PHONY: test pytest layout signoff tran trim crossings level temperature cal plots clean
 
 PYTHON_EXE ?= python3
 
@@ -46,6 +46,8 @@ crossings:
 	  $(SIGNOFF) sim signoff/crossings.toml trim bias --corner $$corner --samples 0 \
 	    --out build/crossings/$$corner || exit 1; \
 	done
+	$(SIGNOFF) sim signoff/crossings.toml dac --corner slow_hot_low,fast_hot_low,slow_fast_passives,fast_slow_passives,fast_cold \
+	  --samples 0 -j 2 --out build/crossings/dac
 	$(SIGNOFF) sim signoff/crossings.toml p1db --corner slow_hot_low,fast_hot_low \
 	  --samples 0 --at fcar=2.44e9 --out build/crossings/p1db
 
@@ -69,6 +71,14 @@ temperature:
 	$(SIGNOFF) sim $(CONFIG) temperature --corner tt --samples 0 --out build/temperature
 	@grep -E '^(tuned|held|lo band|hi band)' build/temperature/spec/temperature/tt/command.log
 	python3 doc/temperature.py
+
+# detector decisions outside CI, at tt: both bands at three carrier levels,
+# -40 and 85 C, and ten mismatch samples
+cal:
+	$(SIGNOFF) sim $(CONFIG) cal_matrix --corner tt --samples 0 --out build/cal/levels
+	$(SIGNOFF) sim $(CONFIG) cal --corner tt --samples 0 --at temp=-40,85 -j 2 --out build/cal/temperature
+	$(SIGNOFF) sim benches/calibration.toml cal --corner tt --samples 10 -j 2 --out build/cal/mismatch
+	@grep -h -E '^(decision|steeper|.* band: (null|DAC code))' build/cal/*/spec/cal*/*/command.log
 
 # datasheet plots and VTUNE table from fresh runs at the corners and crossings
 # The model spectrum is read from the last signoff run of gleqa.toml.
