@@ -380,3 +380,53 @@ onto VTUNE, rectified at the buffer output; the path was not traced further.
 A square-law shift would be about a tenth of that at the nominal -20 dBm,
 which was not measured. The search finds the code with the carrier on, so
 such a shift is part of what it tunes out.
+
+5.4 DAC output against VDD
+--------------------------
+
+The first DAC moved its output by 439 uV at code 1023 (1.0 LSB) between
+1.08 V and 1.32 V at tt, and by 1.77 mV (3.6 LSB) at ss, 85 C, 1.08 V with
+wcs passives, against 1 LSB. Internal nodes printed at both supplies showed
+four causes that add up. The start-up current of the reference's regulated
+cascode and DIBL in its gain device moved the reference VDS by 0.57 mV. The
+mirror legs into the amplifier reference and the unit line sat behind 1 um
+cascodes while the reference drain followed VDD. The input pair's wells on
+VDD moved its tail by 33 mV. At the top code the uncascoded output load lost
+current at 1.08 V, and the low-gain first stage turned that into offset. The
+start-up now sits under the cascode, the gain device and the PMOS cascodes
+are longer, the pair's wells go on its tail, the first-stage loads, the
+output device and its load are resized, and the range at tt now ends at
+0.79 V instead of 0.84 V. The step is now at most 0.88 LSB at ss, 85 C,
+1.08 V and at most 0.37 LSB at the other corners and crossings that were
+run.
+
+5.5 DAC leakage when off
+------------------------
+
+With DACEN low the first DAC still drew 106 nA from VTUNE at tt. The code
+sinks had their gates pulled to VSS, but their switches were still closed by
+the code pins, and the output device leaked 9.5 nA. An enable switch in series
+with each code switch and a source switch under the output device bring it
+to 5.3 nA at tt. At ff, 85 C the short switches and the off sinks still leak
+about 480 nA, which the trim pin's source supplies.
+
+5.6 Detector integrators rising to VDD
+--------------------------------------
+
+In the first detector the integrators rose about 0.4 V in 150 ns and clipped
+near VDD. The pair's tail unit sat in triode under a 0.6 V detector level,
+so the PMOS loads on VP delivered about 20% more current than the tail took.
+The detector's drop is now 0.3 V, the load gates come from a replica of the
+tail and both pair devices, and DRESET resets the integrators to that
+replica's node. The common mode now holds at 0.73 V to 0.74 V.
+
+5.7 Floating attenuator plate
+-----------------------------
+
+With the idle shunt capacitor of the sign-switched attenuator left floating,
+the difference of the A and C states against the B and D states at the
+detector output grew from 2 mV to 8 mV over 500 ns, and stayed constant with
+DSIGN held. The floating plate returned charge to the detector gate at every
+toggle, and the weak-inversion detector amplifies gate DC about ninefold.
+Each shunt now returns to the bypassed bias line of the detector, and the
+idle one is shorted to the gate, so a toggle moves no DC charge.

@@ -13,7 +13,8 @@ The block plan was reviewed before design work by reading and hand
 calculation against the requirements. No circuit was simulated in the review.
 A second reading of the plan added cases R12 and R13. A review of the first
 circuit and of the changed plan added R14 to R25, and R26 reviews a change
-made during design. Every finding below was fixed
+made during design. A review of the drawn core and the model, and of the
+plan for the on-chip VTUNE search, added R27 to R33. Every finding below was fixed
 in the plan or in the circuit without easing any requirement. The last column
 names the bench or run that covers the finding, and section 3 states which of
 those runs have been made.
@@ -258,6 +259,82 @@ The table lists each failing case, its severity and its fix.
        rppd load. Power at tt rises to 35.9 mW against the 40 mW limit.
      - gain and p1db rows at every corner; power row at tt; sink margins
        printed by the p1db bench
+   * - R27
+     - VTUNE held at its 27 C value fails over temperature. At tt the trim
+       bench tunes the high band at 0.561 V at -40 C, 0.641 V at 27 C and
+       0.751 V at 85 C, and at the same value from 1.08 V to 1.32 V. Held at
+       0.641 V, the step error is 17.8 deg at -40 C and 14.3 deg at 85 C.
+       The three locked corners hide it, because process and temperature
+       move VTUNE in opposite directions there.
+     - serious
+     - An on-chip search of VTUNE (calibration states, detector, DAC),
+       repeated after a temperature change. The datasheet states the drift
+       per degree and the interval for a new search. The untuned figure is
+       printed with the reason it is small at the locked corners.
+     - make temperature; cal bench; the search logic, its model and the
+       search on transistors are open (section 4)
+   * - R28
+     - Carrier rejection set by the single-ended path. An AC run of the four
+       static symbols gave 33.5 dB at fast_hot, 2.44 GHz, so the model's
+       33.6 dB was the circuit's common mode, not a model error.
+     - moderate
+     - The balun's CS device is built from NB units like the CG device, so
+       the two gains track over the corners (design note 5.1). What is left
+       comes from the SEL coupling of the drawn core (design note 5.2).
+     - model carrier rejection stretch row at every corner; AC carrier
+       rejection printed by the trim bench
+   * - R29
+     - The detector cannot resolve the null against a comparator offset.
+       One millivolt of VTUNE moves the normalised four-state difference by
+       about 0.3 %, tens of microvolts at the detector, against millivolts
+       of comparator offset.
+     - serious
+     - The state difference is formed before any gain, by a pair whose
+       output currents are chopped by DSIGN into two integrators, so the
+       pair's offset and the reference cancel over equal + and - time; a
+       latch clocked by DSTROBE decides.
+     - cal bench wrong decisions at every corner; cal make target with
+       mismatch samples
+   * - R30
+     - An 8-bit DAC with a 2 mV step misses both range and resolution: the
+       fast, cold part with bcs passives tunes near 0.48 V, and the steepest
+       slope asks for 1 mV.
+     - serious
+     - A 10-bit DAC scaled by IREF and rppd with a step of 0.39 mV at tt, a
+       range of 0.386 V to 0.789 V at tt that covers every corner and
+       crossing, a feedback buffer, 2 pF on VTUNE and an enable.
+     - dac deck at every corner in CI and at the crossings in make
+       crossings
+   * - R31
+     - The search budget was written in millivolts at one slope. The null of
+       the four states lies 7.6 to 12.8 mV above the trim optimum (1.5 to
+       1.75 deg), nearly constant in degrees, so a fixed code correction
+       leaves up to 0.9 deg at -40 C.
+     - serious
+     - Cancelled in the phase domain: a DSIGN-switched capacitive divider at
+       the detector input weights the + states by a fixed capacitor ratio,
+       which moves the null by a fixed angle whatever the slope.
+     - AC null residual printed by the cal bench at every corner and at tt,
+       -40 and 85 C
+   * - R32
+     - Whole searches on transistors do not fit in CI, at 3.5 to 4
+       core-minutes a simulated microsecond.
+     - serious
+     - CI holds one decision each at the optimum's code and three codes
+       either side, steeper band, -20 dBm, every corner, three runs at once.
+       The matrix is the cal make target; the whole search is the next
+       step's make target and model run.
+     - CI duration in the README; cal bench; cal make target
+   * - R33
+     - Minor and moderate cases: a square-law detector loses 10 dB of
+       difference for 5 dB of carrier; a reset that cleared DACEN would
+       leave VTUNE floating; every bench drove VTUNE from an ideal source.
+     - moderate
+     - The cal make target runs -30 and -12 dBm. DACEN is a pin strap that
+       no logic drives. The tran, level_top and power benches run with the
+       DAC at the code nearest their trim optimum, and VTUNE carries 2 pF
+       on chip.
+     - tran, level_top and power rows with DACEN = 1
 
 
 3. Runs

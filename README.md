@@ -15,15 +15,26 @@ exactly symbol 0 with the pair exchanged. Buffered by two followers, SELP and
 SELN drive a differential pair, a second gain stage and a 50 ohm output
 follower.
 
+A calibration mode finds VTUNE on chip. With CAL high the gate drivers close
+two adjacent phases onto each SEL node, the detector caldet on the amplifier
+output compares the four calibration states, and a binary search steps the
+code of the VTUNE DAC tunedac. The search is not yet part of the symbol
+logic, so the CODE pins and the detector controls are driven from outside.
+With DACEN low the DAC is off and VTUNE is the trim pin of the
+specification.
+
 ```
         IREF --> bias: replica diodes and mirrors, rppd feeds to every current-setting gate
-                                              VTUNE   BAND
-                                                |       |
+                                                        BAND
+                CODE, DACEN --> tunedac --> VTUNE        |
+                                              |          |
 RFIN -||- CG-CS balun -||- SF -||- RC polyphase network --> PH0..PH270 --> 8-NMOS selector --> SELP/SELN
                       -||- SF -||-  (NMOS R, cap_cmim C + bank)                  ^
-                                                        I, Q --> gatedrv (2-to-4 decode) --+
+                                                 I, Q, CAL --> gatedrv (decode) --+
 
-SELP/SELN -||- SF -||- diff pair --||- CS gain stage -||- SF -||- RFOUT (50 ohm)
+SELP/SELN -||- SF -||- diff pair --||- CS gain stage --+-||- SF -||- RFOUT (50 ohm)
+                                                       |
+                                   DSIGN, DRESET, DSTROBE --> caldet --> CMP
 ```
 
 ## 1. Results
@@ -211,8 +222,15 @@ symbol logic `gleqa_ctrl` are in the datasheet, section 2.2.
 | RFOUT | output | modulated carrier into 50 ohm, DC-blocked on chip |
 | I, Q | input | data bits, CMOS levels, one symbol each 35.7 ns at 28 Msym/s |
 | BAND | input | 0 selects 1.70 GHz to 1.76 GHz, 1 selects 2.40 GHz to 2.48 GHz |
-| VTUNE | input | trim pin, 0 to VDD, gates of the network resistors only |
+| VTUNE | input or monitor | with DACEN = 0 the trim pin, 0 to VDD, gates of the network resistors only; with DACEN = 1 driven by the DAC, a monitor |
 | IREF | input | 50 uA sunk by the bias block, from a source on VDD |
+| CAL | input | 1 selects the calibration states, 0 the symbols |
+| DACEN | input | strap: 1, the DAC drives VTUNE; 0, the DAC is off |
+| CODE0 to CODE9 | input | DAC code, CODE9 the most significant bit |
+| DSIGN | input | 1 in the A and C states, 0 in the B and D states |
+| DRESET | input | 1 shorts the detector's integrators before a decision |
+| DSTROBE | input | a rising edge latches the decision onto CMP |
+| CMP | output | 1 when the A and C states are the stronger, so VTUNE is too low |
 
 The symbol map is Gray coded, and the output advances by 90 deg from row to
 row.
@@ -223,6 +241,15 @@ row.
 | 1 | 1 | PH90 | PH270 | 90 |
 | 0 | 1 | PH180 | PH0 | 180 |
 | 0 | 0 | PH270 | PH90 | 270 |
+
+With CAL high, each (I, Q) closes two adjacent phases onto each SEL node.
+
+| I | Q | SELP | SELN | State | Phase | DSIGN |
+|---|---|---|---|---|---|---|
+| 1 | 0 | PH0, PH90 | PH180, PH270 | A | 45 | 1 |
+| 1 | 1 | PH90, PH180 | PH270, PH0 | B | 135 | 0 |
+| 0 | 1 | PH180, PH270 | PH0, PH90 | C | 225 | 1 |
+| 0 | 0 | PH270, PH0 | PH90, PH180 | D | 315 | 0 |
 
 ## 4. Files
 
