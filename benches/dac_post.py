@@ -13,9 +13,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from meas import MeasurementError, finite_array  # noqa: E402
 
-CODES        = 1024
-SUPPLY_CODES = (0, 512, 1023)
-SUPPLY_ENDS  = (1.08, 1.32)
+CODES          = 1024
+SUPPLY_CODES   = (0, 512, 1023)
+SUPPLY_ENDS    = (1.08, 1.32)
+BREAK_UV       = 1.0    # v(fbr) - v(xdac.x), zero at a true operating point
+HYSTERESIS_LSB = 0.05   # up and down sweeps
+NEIGHBOUR_LSB  = 4.0    # one code against the line through its neighbours
 
 
 def read_rows(path, columns):
@@ -51,6 +54,50 @@ def transfer(codes, vout):
     return lsb, dnl, inl
 
 
+def true_points(residual, name):
+    """Fail when any loop-break inductor carries a voltage, the mark of a transient-op fallback."""
+    residual = finite_array(residual, name)
+    worst = int(np.argmax(np.abs(residual)))
+    if abs(residual[worst]) > BREAK_UV:
+        raise MeasurementError(
+            f"{name}: row {worst + 1} is no operating point, {residual[worst]:.3g} uV across the loop break")
+
+
+def agree(up, down):
+    """Codes of the two sweep directions and of each code's neighbours must agree.
+
+    A code that sits far off the line through neighbours that agree with each
+    other, or that the up and down sweeps solve differently, is a second state
+    or a failed point, not a DNL figure. Where the neighbours themselves lie
+    far apart, as at a carry whose bit weights are wrong, the step is a real
+    DNL and is left to the DNL figure. The LSB here is the median step, which
+    one stuck code cannot move.
+    """
+    up = finite_array(up, "vout up")
+    down = finite_array(down, "vout down")
+    if up.size != CODES or down.size != CODES:
+        raise MeasurementError(f"agree: {CODES} codes expected in each direction")
+    lsb = np.median(np.diff(up))
+    if not lsb > 0:
+        raise MeasurementError(f"agree: median step {lsb} not positive")
+    split = np.abs(up - down) / lsb
+    worst = int(np.argmax(split))
+    if split[worst] > HYSTERESIS_LSB:
+        raise MeasurementError(f"code {worst}: up and down sweeps differ by {split[worst]:.3g} LSB")
+    line = np.empty(CODES)
+    line[1:-1] = 0.5 * (up[:-2] + up[2:])
+    line[0] = 2 * up[1] - up[2]
+    line[-1] = 2 * up[-2] - up[-3]
+    spread = np.empty(CODES)
+    spread[1:-1] = np.abs(up[2:] - up[:-2]) / lsb
+    spread[0] = 2 * abs(up[2] - up[1]) / lsb
+    spread[-1] = 2 * abs(up[-2] - up[-3]) / lsb
+    off = np.where(spread <= 2 + NEIGHBOUR_LSB, np.abs(up - line) / lsb, 0.0)
+    worst = int(np.argmax(off))
+    if off[worst] > NEIGHBOUR_LSB:
+        raise MeasurementError(f"code {worst}: {off[worst]:.3g} LSB off the line through its neighbours")
+
+
 def supply_step(rows, lsb):
     """Largest output change between the two supply ends at each code, in LSB."""
     steps = []
@@ -67,10 +114,16 @@ def supply_step(rows, lsb):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    codes = read_rows(folder / "dac_codes.txt", 2)
-    supply = read_rows(folder / "dac_supply.txt", 4)
-    loop = read_rows(folder / "dac_loop.txt", 3)
-    leak = read_rows(folder / "dac_leak.txt", 1)
+    codes = read_rows(folder / "dac_codes.txt", 4)
+    supply = read_rows(folder / "dac_supply.txt", 5)
+    loop = read_rows(folder / "dac_loop.txt", 4)
+    leak = read_rows(folder / "dac_leak.txt", 2)
+
+    true_points(codes[:, 3], "dac_codes.txt")
+    true_points(supply[:, 4], "dac_supply.txt")
+    true_points(loop[:, 3], "dac_loop.txt")
+    true_points(leak[:, 1], "dac_leak.txt")
+    agree(codes[:, 1], codes[:, 2])
 
     vout = codes[:, 1] * 1e-6
     lsb, dnl, inl = transfer(codes[:, 0], vout)

@@ -42,9 +42,16 @@ XMcpd    VCP   VCP   VDD   VDD sg13_lv_pmos w=1u   l=2u    ng=1    ; long, so VC
 XMrg     VCN   NREF  VSS   VSS sg13_lv_nmos w=32u  l=8u    ng=8    ; long, DIBL at 2 um moved NREF by 0.35 mV
 XMrgp    VCN1  PD    VDD   VDD sg13_lv_pmos w=16u  l=4u    ng=2    ; cascoded, so that the held VDS does not move
 XMrgpc   VCN   VCP   VCN1  VDD sg13_lv_pmos w=24u  l=3u    ng=3
-XMstart  VCN1  VCP   VDD   VDD sg13_lv_pmos w=0.15u l=80u  ng=1    ; start-up under the cascode, so its VDS does not follow VDD
 XCvcn    VCN   VSS         cap_cmim w=10u l=10u                    ; 0.15 pF, dominant pole of the local loop
 XMcnoff  VCN   ENB   VSS   VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* start-up
+* XMsu pulls VCN up while the reference carries no current. Once XMsk copies
+* the reference it outruns the XMsl sink, about four to one, and lifts SU to VDD.
+XMsk     SU    PD    VDD   VDD sg13_lv_pmos w=1u   l=4u    ng=1    ; 1/64 of the reference, 0.4 uA
+XMsl     SU    NBL   VSS   VSS sg13_lv_nmos w=0.15u l=12u  ng=1    ; 0.1 uA, tracks the reference through NBL
+XMsu     VCN   SU    VDD   VDD sg13_lv_pmos w=1u   l=1u    ng=1
+XMsuoff  SU    EN    VDD   VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * unit line, 40 nA a finger
 XMsp     NS1   PD    VDD   VDD sg13_lv_pmos w=16u  l=4u    ng=2    ; a quarter of the reference

@@ -10,7 +10,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-from dac_post import read_rows, supply_step, transfer  # noqa: E402
+from dac_post import agree, read_rows, supply_step, transfer, true_points  # noqa: E402
 from meas import MeasurementError  # noqa: E402
 
 V0  = 0.4
@@ -98,3 +98,61 @@ def test_read_rows(tmp_path):
     short.write_text("code vout_uv\n0\n")
     with pytest.raises(MeasurementError):
         read_rows(short, 2)
+
+
+def test_true_points_pass_zero_and_fail_a_charging_inductor():
+    true_points(np.zeros(5), "record")
+    true_points(np.array([0.0, -0.5, 0.9]), "record")
+    for residual in ([0.0, 20000.0, 0.0], [0.0, -20000.0, 0.0], [3.0, 0.0, 0.0]):
+        with pytest.raises(MeasurementError):
+            true_points(np.array(residual), "record")
+    with pytest.raises(MeasurementError):
+        true_points(np.array([0.0, np.nan]), "record")
+
+
+def test_agreeing_sweeps_pass():
+    _, vout = ramp()
+    wobble = vout + 0.4 * LSB * np.sin(np.arange(1024))
+    agree(wobble, wobble + 0.01 * LSB)
+
+
+def test_stuck_code_fails_in_either_sweep_and_at_either_end():
+    _, vout = ramp()
+    for code in (3, 0, 1023, 700):
+        stuck = vout.copy()
+        stuck[code] = 0.978
+        with pytest.raises(MeasurementError, match=f"code {code}:"):
+            agree(stuck, vout)
+        with pytest.raises(MeasurementError, match=f"code {code}:"):
+            agree(vout, stuck)
+
+
+def test_wrong_bit_weight_is_a_dnl_not_a_failed_point():
+    codes, vout = ramp()
+    swapped = codes + (codes >> 7 & 1) * 128 - (codes >> 8 & 1) * 128
+    bad = vout[0] + swapped * LSB
+    agree(bad, bad)
+    lsb, dnl, _ = transfer(codes, bad)
+    assert lsb == pytest.approx(LSB, rel=1e-9)
+    assert dnl.min() == pytest.approx(-256)
+    assert set(np.flatnonzero(dnl < -255)) == {255, 767}
+
+
+def test_hysteresis_between_sweeps_fails():
+    _, vout = ramp()
+    down = vout.copy()
+    down[100:200] += 0.2 * LSB
+    with pytest.raises(MeasurementError, match="code 100:"):
+        agree(vout, down)
+
+
+def test_agree_rejects_short_falling_or_garbled_sweeps():
+    _, vout = ramp()
+    with pytest.raises(MeasurementError):
+        agree(vout[:-1], vout[:-1])
+    with pytest.raises(MeasurementError):
+        agree(vout[::-1], vout[::-1])
+    garbled = vout.copy()
+    garbled[10] = np.inf
+    with pytest.raises(MeasurementError):
+        agree(garbled, vout)
