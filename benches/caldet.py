@@ -19,11 +19,11 @@ import cal
 # AMPOUT at -20 dBm in the low band is about 82 mV peak behind 150 ohm. The
 # plus states carry 1 + excess times the power of the minus states, and each
 # decision steps the excess across the detector's null, which the attenuator
-# puts near 2.7 %.
+# puts near 1.7 %.
 FREQUENCY = 1.73e9
 AMPLITUDE = 0.082
 SOURCE_OHMS = 150
-EXCESS = np.linspace(0.022, 0.032, 6)
+EXCESS = np.linspace(0.012, 0.022, 6)
 
 
 def schedule(rounds):

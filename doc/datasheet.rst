@@ -456,7 +456,72 @@ analog blocks are not drawn.
 9. Calibration hardware
 =======================
 
-@@CAL@@
+The calibration hardware lets a search find VTUNE on the part, at the
+temperature where it runs. It consists of the calibration states of the gate
+drivers, the detector ``caldet`` on the amplifier output and the VTUNE DAC
+``tunedac``. The search itself, a binary search of the DAC code in the symbol
+logic, is not built yet (section 10).
+
+9.1 Calibration states
+----------------------
+
+With CAL high, each (I, Q) closes two adjacent phases onto each SEL node, as
+the table shows.
+
+===  ===  ============  ============  =====  =========  =====
+I    Q    SELP          SELN          State  Phase      DSIGN
+===  ===  ============  ============  =====  =========  =====
+1    0    PH0, PH90     PH180, PH270  A      45 deg     1
+1    1    PH90, PH180   PH270, PH0    B      135 deg    0
+0    1    PH180, PH270  PH0, PH90     C      225 deg    1
+0    0    PH270, PH0    PH90, PH180   D      315 deg    0
+===  ===  ============  ============  =====  =========  =====
+
+Every phase node has the same source impedance, so SELP - SELN is
+proportional to V0 + V90 in state A and to V90 - V0 in state B, and
+PA - PB = 4 |V0| |V90| cos(phi), which is zero when the phase phi between
+the two symbol pairs is 90 deg, whatever their amplitude ratio. States C and
+D are A and B inverted. Summing A with C and B with D cancels the common mode
+that reaches the output, and the four states pass through one amplifier and
+one detector, so the detector's gain and offset cancel. CMP is 1 when
+PA + PC exceeds PB + PD, which means VTUNE is too low.
+
+9.2 Detector
+------------
+
+@@DET@@
+
+9.3 VTUNE DAC
+-------------
+
+The DAC sinks binary-weighted copies of an IREF-derived unit current from
+the virtual ground of a feedback buffer, whose feedback resistor is the same
+rppd as the resistor that sets its 0.2 V reference. Its output is therefore
+VOUT = V0 + code x LSB with both terms set by IREF and rppd, not by VDD. A
+regulated cascode holds the reference leg against VDD, a start-up device
+turns itself off once the reference carries current, and a two-stage Miller
+buffer drives VTUNE with 2 pF of cap_cmim on chip. With DACEN low every
+current is off and VTUNE is left to the trim pin. The table gives the dac,
+dac_settle and dac_start decks at the locked corners in the run of section
+4.1, and the dac deck at three crossings from ``signoff sim
+signoff/crossings.toml dac`` on 2026-12-23.
+
+@@DACTABLE@@
+
+The range at each corner covers the tuned VTUNE there with a margin of more
+than 25 codes at both ends: the optimum lies near code 640 at tt, 392 at
+fast_cold and 982 at slow_hot_low. INL is largest at fast_hot (1.8 LSB),
+where the finite loop gain of the buffer shows at the top of the range, and
+the leakage with DACEN low is largest there (482 nA), from the subthreshold
+current of the code switches. Both are well inside what a search needs,
+which relies on monotonic steps (DNL above -1 LSB) alone.
+
+
+9.4 Search interval and time
+----------------------------
+
+@@SEARCH@@
+
 
 10. Verification scope
 ======================
