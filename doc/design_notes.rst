@@ -430,3 +430,72 @@ DSIGN held. The floating plate returned charge to the detector gate at every
 toggle, and the weak-inversion detector amplifies gate DC about ninefold.
 Each shunt now returns to the bypassed bias line of the detector, and the
 idle one is shorted to the gate, so a toggle moves no DC charge.
+
+5.8 Sign-correlated offset of the decision
+------------------------------------------
+
+The first detector decided 1 at the optimum and at three codes either side,
+with an integrator difference of +93 mV against 2.6 mV for every 2 mV of
+VTUNE. Runs that saved the detector's gate, reference and pair drains showed
+a DC step at the detector gate at every state edge. The attenuator's switches
+toggle with DSIGN, their charge kicked the gate, the gate recovered only
+through its 50 kohm bias resistor in about 5 ns, and the weak-inversion
+detector amplifies gate DC, so the kicks added up to tens of LSB with the
+sign of the state. With DSIGN held still the gate moved by at most 5 mV.
+The gate bias is now 5 kohm, and the chopper phases close only about 7 ns
+into each state, with the pair's outputs parked on the load replica until
+then. Both delays start on the rising edge of equal RC lines, so the + and -
+states integrate for the same time.
+
+5.9 Comparator held by its output latch
+---------------------------------------
+
+With the blanking in place the decision was still 1 at every code, with the
+positive integrator 12 mV below the negative one. The NAND output latch
+loaded the comparator's two outputs according to its own state, so the
+comparator held its last decision. The latch now hangs on inverters.
+
+5.10 Attenuator switches at slow_cold
+-------------------------------------
+
+The attenuator's NMOS switches had their source on the detector's bias line,
+about 0.5 V, and did not turn on at 1.08 V and -40 C, so the null kept its
+whole offset of 1.6 to 1.7 deg there. The shunts are now switched at their
+grounded plates, where the switches have the full supply as drive, and the
+idle shunt floats. The detector's law is steeper than square at -20 dBm, so
+its decision null moves about 1.26 times as far as the AC weight at its
+gate. The shunt ratio is set between the two, which leaves an AC residual of
+0.27 to 0.41 deg at the locked corners.
+
+5.11 False operating points in the dac deck
+-------------------------------------------
+
+At slow_cold 293 of the codes read 0.978 V. The deck kept a 1 kH inductor and
+a 1 F capacitor at the buffer input for its loop-gain step, and when gmin and
+source stepping failed, ngspice's transient fallback stopped with 20 mV still
+across the inductor, which no DC solution can have. A supply ramp at the same
+code settles to the right value, so the circuit has no second state there.
+The deck now sweeps the codes as continuous DC sweeps up and down, shrinks the
+loop-break parts outside the margin step, and fails when a record shows
+voltage across the loop break, when the two sweeps disagree, or when a code
+leaves the line through neighbours that agree with each other.
+
+5.12 Slow start-up of the DAC reference
+---------------------------------------
+
+The weak always-on start device (0.15 um by 80 um) took about 5 us to start
+the reference at slow_cold. It is replaced by a PMOS that pulls the cascode
+gate up until a 1/64 copy of the reference current overcomes a small sink,
+and then turns itself off. A 1 us supply ramp now settles within 0.04 LSB by
+3 us at tt, slow_cold and fast_hot.
+
+5.13 Operating points of the blocks that are off
+------------------------------------------------
+
+With caldet and tunedac in the top cell, every operating point at slow_cold
+went through gmin and source stepping and took 5.2 s against 1.3 s without
+them, so a trim search there took minutes. The stacked nodes of the two
+blocks float on leakage when they are off, and at -40 C that leakage is too
+small to fix them. A 1 Tohm shunt on every node (the rshunt option in the
+configurations) brings the operating point to 1.4 s. It draws 1 pA per volt,
+far below the leakage of the devices.

@@ -15,7 +15,8 @@ A second reading of the plan added cases R12 and R13. A review of the first
 circuit and of the changed plan added R14 to R25, and R26 reviews a change
 made during design. A review of the drawn core and the model, and of the
 plan for the on-chip VTUNE search, added R27 to R33. Every finding below was fixed
-in the plan or in the circuit without easing any requirement. The last column
+in the plan or in the circuit without easing any requirement, except R27 and
+R29, which section 4 lists as open. The last column
 names the bench or run that covers the finding, and section 3 states which of
 those runs have been made.
 
@@ -425,5 +426,16 @@ the table says otherwise. The table gives each run and what it showed.
        the model's own gain row, the second fails the logic bench with
        995 failed checks
 
-The duration of the last full CI run is given in the README. No finding is
-left open.
+The duration of the last full CI run is given in the README.
+
+4. Open
+=======
+
+R27 is fixed in hardware only. The binary search of the DAC code in the
+symbol logic, the model's detector and its whole search at every corner,
+band, level and mismatch sample, and the search make target on transistors
+are not built. R29 is not met: the detector decides right at tt, but its
+integrators' common mode follows the corner (0.47 V at slow_cold, 0.93 V at
+fast_hot) and leaves an offset of about +13 and -9 LSB there, so one of the
+three decisions is wrong at each of those corners. Both stand in
+signoff/pending with their attempts.

@@ -44,32 +44,44 @@ every figure by corner and band, with its plots. Every transistor figure
 below comes from the drawn core extracted with its capacitance (`core`, the
 polyphase network, the selector and the phase wires between them) and from
 the schematics of the blocks that are not drawn (bias, balun, gatedrv,
-diffamp, outdrv). The model figures come from the real-number model, whose
-parameters the model bench takes from those same netlists at each corner.
-Every figure was printed by `signoff run signoff/gleqa.toml` in the CI run
-of `.ci/run` on a clean clone of this tree with an empty HOME on 2026-12-23
-(report written at 17:29 UTC). The limits are the
-specification's, except the rows marked as the project's own.
+diffamp, outdrv, caldet, tunedac). The model figures come from the
+real-number model, whose parameters the model bench takes from those same
+netlists at each corner. Every figure was printed by `signoff run
+signoff/gleqa.toml` in the CI run of `.ci/run` on a clean clone of this
+tree with an empty HOME on 2026-12-23 (started 23:23 UTC). The limits are
+the specification's, except the rows marked as the project's own. The
+detector is off (CAL low) in every row but the decisions. The tran,
+level_top and power rows run with the DAC driving VTUNE at the code nearest
+their own trim optimum, and the other rows drive VTUNE from the bench with
+the DAC off.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Bench | Source |
 |---|---|---|---|---|---|---|
-| Phase step error after tuning, worst band (deg) | at most 5 | 1.41 | 1.39 | 1.80 | trim | extracted core |
-| Phase step error untuned, VTUNE 0.64 V (deg) | printed | 1.94 | 3.21 | 2.54 | trim | extracted core |
-| Symbol phase error after tuning (deg) | printed | 0.81 | 0.83 | 1.24 | trim | extracted core |
-| Amplitude imbalance after tuning (dB) | at most 1 | 0.28 | 0.41 | 0.33 | trim | extracted core |
-| Gain, carrier to 50 ohm, worst band (dB) | at least -10 | 2.49 | 4.58 | 0.23 | trim | extracted core |
-| VTUNE, low band / high band (V) | 0 to VDD | 0.636 / 0.641 | 0.631 / 0.635 | 0.641 / 0.647 | trim | extracted core |
-| Output P1dB at 1.73 GHz / 2.44 GHz (dBm) | at least -8 | -2.45 / -2.97 | -3.55 / -3.86 | -1.51 / -2.67 | p1db | extracted core |
-| S11 over both bands (dB) | at most -7 | -13.6 | -13.4 | -13.5 | s11 | extracted core |
-| Power, worst band (mW) | at most 40 | 35.8 | | | power | extracted core |
-| Four-symbol transient at -20 dBm, worst step error (deg) | at most 5 | 0.77 | 0.70 | 1.12 | tran | extracted core |
-| Four-symbol transient at -20 dBm, amplitude spread (dB) | printed | 0.28 | 0.39 | 0.33 | tran | extracted core |
-| Four-symbol transient at -12 dBm, band edges, worst step error (deg) | at most 5 (project row) | 1.77 | 1.95 | 2.14 | level_top | extracted core |
-| Model against transistors, symbol phase error (deg) | at most 1.5 | 0.34 | 0.38 | 0.24 | model | model and extracted core |
-| Model phase step error, tran sequence at -20 and -12 dBm (deg) | at most 5 (project row) | 0.69 | 1.07 | 0.98 | model | model |
-| Model gain, tran sequence at -20 and -12 dBm (dB) | at least -10 (project row, fast_hot) | 2.49 | 4.38 | 0.35 | model | model |
-| EVM, PRBS-9 at 56 Mb/s, worse of -20 and -12 dBm (%) | at most 5 (stretch) | 1.28 | 1.97 | 1.97 | model | model |
-| Carrier rejection, square-wave data (dB) | at least 40 (stretch) | 38.4 | 37.9 | 33.6 | model | model |
+| Phase step error after tuning, worst band (deg) | at most 5 | 1.19 | 1.24 | 1.22 | trim | extracted core |
+| Phase step error untuned, VTUNE 0.64 V (deg) | printed | 1.79 | 3.14 | 2.01 | trim | extracted core |
+| Symbol phase error after tuning (deg) | printed | 0.71 | 0.72 | 0.70 | trim | extracted core |
+| Amplitude imbalance after tuning (dB) | at most 1 | 0.25 | 0.40 | 0.26 | trim | extracted core |
+| Gain, carrier to 50 ohm, worst band (dB) | at least -10 | 2.70 | 5.26 | 0.01 | trim | extracted core |
+| VTUNE, low band / high band (V) | 0 to VDD | 0.636 / 0.640 | 0.631 / 0.635 | 0.641 / 0.647 | trim | extracted core |
+| AC carrier rejection, symbols 90 and 270, square-wave meaning (dB) | printed | 43.4 | 43.4 | 43.5 | trim | extracted core |
+| Output P1dB at 1.73 GHz / 2.44 GHz (dBm) | at least -8 | -2.89 / -3.54 | -3.85 / -4.52 | -1.84 / -2.82 | p1db | extracted core |
+| S11 over both bands (dB) | at most -7 | -11.5 | -11.3 | -11.5 | s11 | extracted core |
+| Power, worst band, DAC on (mW) | at most 40 | 36.5 | | | power | extracted core |
+| Four-symbol transient at -20 dBm, DAC on, worst step error (deg) | at most 5 | 1.02 | 0.65 | 0.69 | tran | extracted core |
+| Four-symbol transient at -20 dBm, amplitude spread (dB) | printed | 0.28 | 0.40 | 0.26 | tran | extracted core |
+| Four-symbol transient at -12 dBm, band edges, DAC on, worst step error (deg) | at most 5 (project row) | 2.35 | 2.22 | 1.47 | level_top | extracted core |
+| Model against transistors, symbol phase error (deg) | at most 1.5 | 0.23 | 0.29 | 0.20 | model | model and extracted core |
+| Model phase step error, tran sequence at -20 and -12 dBm (deg) | at most 5 (project row) | 0.46 | 1.08 | 0.29 | model | model |
+| Model gain, tran sequence at -20 and -12 dBm (dB) | at least -10 (project row, fast_hot) | 2.63 | 4.85 | 0.10 | model | model |
+| EVM, PRBS-9 at 56 Mb/s, worse of -20 and -12 dBm (%) | at most 5 (stretch) | 1.18 | 1.94 | 1.33 | model | model |
+| Carrier rejection, square-wave data (dB) | at least 40 (stretch) | 41.4 | 43.1 | 43.0 | model | model |
+| Wrong detector decisions, optimum code and 3 LSB either side | at most 0 (project row) | 1 | 1 | 1 | cal | extracted core |
+| Null of the four states against the trim optimum, bare / weighted (deg) | printed | 1.60 / 0.32 | 1.73 / 0.41 | 1.51 / 0.32 | cal | extracted core |
+| DAC step (mV) | at most 1 (project row) | 0.395 | 0.398 | 0.375 | dac | schematic |
+| DAC DNL, most negative (LSB) | above -1 (project row) | -0.002 | -0.003 | -0.014 | dac | schematic |
+| DAC output change, VDD 1.08 V to 1.32 V (LSB) | at most 1 (project row) | 0.25 | 0.52 | 0.35 | dac | schematic |
+| DAC buffer phase margin (deg) | at least 60 (project row) | 72.1 | 75.6 | 68.7 | dac | schematic |
+| DAC error after a 1 us supply ramp (LSB) | at most 1 (project row) | 0.01 | 0.01 | 0.04 | dac_start | schematic |
 | Logic bench, failed checks / symbols checked | 0 / at least 511 | 0 / 671 | | | logic | Icarus |
 | Unknown output bits after reset | 0 | 0 | | | logic | Icarus |
 | Worst setup / hold slack, slow and fast, 5% derate (ns) | at least 0 | 27.63 / 0.18 | | | flow | routed logic |
@@ -77,32 +89,49 @@ specification's, except the rows marked as the project's own.
 
 In that run the symbol logic drove the I and Q pins of the tran bench
 through ngspice's d_cosim bridge. The level_top bench drives them from plain
-sources with the same edges, because it studies the carrier level alone. The carrier rejection misses the 40 dB of the
-specification's stretch row at every corner, and is printed and gates
-nothing (datasheet, section 6). The logic and flow rows have no corner of
-their own. The logic bench runs in Icarus Verilog, and the flow times the
-routed logic at its slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
-corners.
+sources with the same edges, because it studies the carrier level alone.
+Both stretch rows are met. The logic and flow rows have no corner of their
+own. The logic bench runs in Icarus Verilog, and the flow times the routed
+logic at its slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners.
+
+The detector's decisions miss their row at every corner in that run: at the
+optimum's code and three codes either side the integrators hold +62 to
++72 mV, an offset of 50 to 70 codes at tt, so all three decide that VTUNE is
+too low. The row stands in signoff/pending with both attempts made on the
+detector. The DAC meets every row of its own at every corner.
 
 The mismatch run of 30 fixed-seed samples at tt, each tuned by its own
-search, gives a worst symbol phase error of 1.24 deg (sample 16) against the
-specification's 6 deg, and a worst amplitude imbalance of 0.32 dB (sample 4)
-against 1 dB, from the same run. The corners are tt (1.2 V, 27 C), slow_cold
-(ss, wcs passives, 1.08 V, -40 C) and fast_hot (ff, bcs passives, 1.32 V,
-85 C).
+search, gives a worst symbol phase error of 0.84 deg (sample 16) against the
+specification's 6 deg. The corners are tt (1.2 V, 27 C), slow_cold (ss, wcs
+passives, 1.08 V, -40 C) and fast_hot (ff, bcs passives, 1.32 V, 85 C).
 
-The gain at fast_hot, 0.23 dB, is below the plan's budget of +3 dB but far
-above the specification's -10 dB; the long resistor channels that hold the
-phase against carrier level cost about 2 dB of gain (doc/design_notes.rst,
-note 1.7).
+The balun's CS device is now built from NB units like the CG device, so the
+two gains track over the corners and the common mode that set the carrier
+rejection is gone (doc/design_notes.rst, note 5.1). The AC carrier rejection
+stops near 43 dB in the square-wave meaning, short of the 45 dB aimed at,
+because of the SEL coupling in the drawn core (note 5.2). The gain at
+fast_hot, 0.01 dB, is below the plan's budget of +3 dB but far above the
+specification's -10 dB; the long resistor channels cost about 2 dB (note
+1.7) and the detector's input about 0.2 dB.
 
-`make crossings`, run once on the extracted core, gives at the corner
-crossings outside the locked corners (ss and ff at 85 C and 1.08 V with their
-own passives, ss with bcs and ff with wcs passives, each at 1.2 V, 27 C): a
-phase step error after tuning of at most 1.54 deg, VTUNE from 0.62 V to
-0.863 V (0.22 V below VDD at ss, 85 C, 1.08 V), a gain of -2.4 dB at ff,
-85 C, 1.08 V, and an output P1dB of -5.9 and -6.2 dBm at 2.44 GHz at the two
-hot, low-supply crossings.
+The tuned VTUNE follows temperature at +1.51 mV/C and not supply, so the part
+needs the on-chip search, repeated after a temperature change of 5 C. With
+VTUNE held at its 27 C value the step error is 17.8 deg at -40 C and
+14.3 deg at 85 C (`make temperature`, 2026-12-23, extracted core,
+doc/temperature_table.rst). The untuned row above uses 0.64 V at each locked
+corner, and is small there only because process and temperature move VTUNE
+in opposite directions at slow_cold and fast_hot.
+
+At the corner crossings outside the locked corners (ss and ff at 85 C and
+1.08 V with their own passives, ss with bcs and ff with wcs passives, each at
+1.2 V, 27 C), the trim runs of `make plots` on 2026-12-23 on this circuit
+give a phase step error after tuning of at most 1.22 deg, VTUNE from 0.619 V
+to 0.863 V (0.22 V below VDD at ss, 85 C, 1.08 V), and a gain of -2.4 dB at
+ff, 85 C, 1.08 V (doc/trim_table.rst). `make crossings` as a whole was last
+run before the calibration hardware and the balun change; its output P1dB of
+-5.9 and -6.2 dBm at 2.44 GHz at the two hot, low-supply crossings belongs to
+that earlier circuit. The dac deck ran at three crossings during design
+(datasheet, section 9.3).
 
 The core alone (`signoff run signoff/core.toml`, driven through the source
 impedance of the balun followers and loaded by the SEL followers) has a
@@ -119,7 +148,10 @@ band, at tt, slow_cold, fast_hot and fast_cold (ff, bcs passives, 1.32 V,
 step error over the six frequencies and the four corners at each level, from
 two make level runs on 2026-12-23, one on the schematic and one on the
 extracted core. Both were made before the tran bench took its data from the
-logic, with the I and Q pins driven from PWL sources through 100 ohm.
+logic, with the I and Q pins driven from PWL sources through 100 ohm, and
+before the balun change and the calibration hardware of this release, so
+they describe the earlier circuit. make level was not rerun; the level_top
+row in CI holds the top of the range on this circuit at the band edges.
 
 | Incident level (dBm) | Schematic, worst step error (deg) | Extracted core, worst step error (deg) |
 |---|---|---|
@@ -146,8 +178,10 @@ level run that it names.
 ### 1.2 Plots
 
 The plots below are generated by doc/plots.py from the runs that `make
-plots` made on the extracted core on 2026-12-23, except the spectrum, which it reads from
-the model bench of the last `signoff run signoff/gleqa.toml`. They are the
+plots` made on the extracted core on 2026-12-23, except the spectrum, which it
+reads from the model bench of the CI run of section 1. The make plots runs
+were made with the first cut of the detector, whose 40 fF input capacitor
+loaded the amplifier output 0.1 dB less than the second cut's 60 fF. They are the
 tuned VTUNE at each corner and crossing, the stepped-amplitude p1db run at
 2.44 GHz, and the PRBS-9 spectrum of the model at tt. The datasheet holds
 these and the others (S11, the VTUNE sweep and the transient symbols).
@@ -157,12 +191,14 @@ these and the others (S11, the VTUNE sweep and the transient symbols).
 ![Model spectrum at tt](doc/figures/spectrum.png)
 
 In the CI run behind section 1, `signoff run` ended in SIGNOFF PASS on
-every configuration: signoff/gleqa.toml, signoff/core.toml and
-signoff/crossings.toml. Every binding row, every row of the project and the
-EVM stretch row were met, and the four planted faults (two in circuits, one
-in the layout of the core and one in the logic) were caught. The carrier
-rejection stretch row is missed and printed, and gates nothing.
-signoff/pending is empty.
+signoff/core.toml and signoff/crossings.toml, and in SIGNOFF OPEN on
+signoff/gleqa.toml, where the only failing row, the detector's decisions, is
+on the pending list. Every binding row, every other row of the project and
+both stretch rows were met, and the five planted faults (three in circuits,
+one of them the DAC's, one in the layout of the core and one in the logic)
+were caught.
+signoff/pending holds the decisions row and the parts of the search not
+built yet.
 
 ## 2. Use
 
@@ -185,8 +221,10 @@ The other targets are listed below. The last two need matplotlib.
 | `make pytest` | the unit tests alone |
 | `make trim` | the VTUNE search alone at tt |
 | `make layout` | the core script, into build/layout/core.gds |
-| `make crossings` | trim, bias and p1db once at the corner crossings, outside CI |
+| `make crossings` | trim, bias, dac and p1db once at the corner crossings, outside CI |
 | `make level` | the tran sequence against carrier level, then its table and plot (about an hour on six cores) |
+| `make temperature` | the trim search at -40, 27 and 85 C at tt, then the AC figures with the 27 C VTUNE held from -40 C to 85 C, and doc/temperature_table.rst |
+| `make cal` | detector decisions at tt in both bands at -30, -20 and -12 dBm, at -40 and 85 C, and on ten mismatch samples |
 | `make plots` | trim, p1db, tran and s11_sweep runs for the datasheet, then doc/plots.py (`PLOT_CORES` sets the cores, 3 by default) |
 
 One bench alone runs with `signoff sim signoff/gleqa.toml BENCH --corner
@@ -255,16 +293,16 @@ With CAL high, each (I, Q) closes two adjacent phases onto each SEL node.
 
 | Path | Contents |
 |---|---|
-| spice/ | one subcircuit a block, the core cell, and the top cell gleqa |
+| spice/ | one subcircuit a block (caldet, the detector, and tunedac, the VTUNE DAC, among them), the core cell, and the top cell gleqa |
 | rtl/ | the symbol logic gleqa_ctrl, and in rtl/tb/ its self-checking bench and reset test |
 | model/ | the real-number model gleqa_model and its harness |
 | layout/ | the layout script of the core and the generator of its picture |
 | flow/ | the stock-flow configuration, constraints and script of the logic |
-| benches/ | ngspice decks (p1db, s11, s11_sweep, power, bias) and the trim, tran, level, core, model and logic commands |
-| meas/ | measurement code: DFT phase, symbol figures, S11, P1dB, VTUNE search, capacitance sums, EVM, spectrum and carrier rejection, transition time, flow reports |
+| benches/ | ngspice decks (p1db, s11, s11_sweep, power, bias, dac, dac_settle, dac_start) and the trim, tran, level, core, model, logic, temperature, cal and caldet commands; benches/calibration.toml, the configuration of the mismatch decisions of make cal |
+| meas/ | measurement code: DFT phase, symbol figures and AC carrier rejection, S11, P1dB, VTUNE search, capacitance sums, EVM, spectrum and carrier rejection, transition time, flow reports, VTUNE drift, detector decisions |
 | tests/ | pytest cases of meas/ and the benches, their inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | datasheet, design review table, design notes, level and VTUNE tables, plots and their generators |
+| doc/ | datasheet, design review table, design notes, level, VTUNE and temperature tables, plots and their generators |
 
 ## 5. CI
 
@@ -273,10 +311,15 @@ KLayout, Icarus Verilog, Yosys, OpenROAD, patch, the flow scripts at
 `$FLOW_HOME`, ngspice's d_cosim bridge for Icarus, the kit and KLayout's
 Python module are present, installs NumPy and pytest, and runs `make test`,
 which draws the core before sign-off. Its last full run, on a clean clone
-with an empty HOME on 8 cores on 2026-12-23, took 24 min 38 s, of which
-`signoff run signoff/gleqa.toml` took about 18 min for its rows and 5 min
-for its two planted faults. It ended with SIGNOFF PASS for
-`signoff/gleqa.toml`, `signoff/core.toml` and `signoff/crossings.toml`.
+with an empty HOME on 8 cores on 2026-12-23, passed in 38 min 9 s, of which
+`signoff run signoff/gleqa.toml` took 30.5 min for its rows and 5.4 min for
+its three planted faults. That is past the 30 minutes that CI aims at. The
+calibration blocks nearly double the devices of every whole-circuit
+transient, although they are off there, and the cal bench adds three
+decisions at each corner; the tran, model and level_top benches each took
+12 to 16 minutes under the load of the run. It ended with SIGNOFF PASS for
+`signoff/core.toml` and `signoff/crossings.toml`, and SIGNOFF OPEN for
+`signoff/gleqa.toml`, with its one failing row on the pending list.
 
 ## 6. Layout
 
