@@ -499,3 +499,19 @@ blocks float on leakage when they are off, and at -40 C that leakage is too
 small to fix them. A 1 Tohm shunt on every node (the rshunt option in the
 configurations) brings the operating point to 1.4 s. It draws 1 pA per volt,
 far below the leakage of the devices.
+
+5.14 VTUNE pulled by the calibration states
+-------------------------------------------
+
+In the CI run every decision said that VTUNE was too low, with the
+integrators at +59 to +64 mV at the optimum's code, although the detector
+had decided right at tt during design. A rerun of the tt decision deck that
+saved VTUNE showed the cause: with the DAC driving VTUNE, VTUNE rose by 9 mV
+in the lead-in and then fell to 20 mV below the code's value during the
+calibration states, so the detector decided on a VTUNE about 50 codes low.
+The same deck with VTUNE held by a source at the voltages of the three codes
+gave integrator differences of +2.33, -0.53 and -3.40 mV and decided right at
+all three. The DAC's 2 pF and its class-A output stage, which sinks freely
+but sources at most 100 uA, do not hold VTUNE against the four resistor gates
+while the states switch. The fix is not made yet, so the decisions row stands
+open.

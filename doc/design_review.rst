@@ -342,8 +342,11 @@ The table lists each failing case, its severity and its fix.
 =======
 
 The runs below were made on the extracted core with the long-channel network
-of R14, and on the schematics of the blocks that are not drawn, except where
-the table says otherwise. The table gives each run and what it showed.
+of R14, and on the schematics of the blocks that are not drawn. The rows
+marked CI come from the clean-clone CI run of 2026-12-23 on the circuit with
+the balun of R28 and the calibration hardware; the others were made on the
+earlier circuit and were not repeated. The table gives each run and what it
+showed.
 
 .. list-table::
    :header-rows: 1
@@ -352,34 +355,61 @@ the table says otherwise. The table gives each run and what it showed.
    * - Run
      - Corners
      - Result
-   * - trim bench
+   * - trim bench (CI)
      - tt, slow_cold, fast_hot
-     - phase step 1.41, 1.39 and 1.80 deg after tuning, amplitude imbalance
-       at most 0.41 dB, gain at least 0.23 dB; VTUNE 0.63 V to 0.65 V
-       (R2, R3, R7, R8)
-   * - trim bench, 30 fixed-seed mismatch samples
+     - phase step 1.19, 1.24 and 1.22 deg after tuning, amplitude imbalance
+       at most 0.40 dB, gain at least 0.01 dB; VTUNE 0.63 V to 0.65 V; AC
+       carrier rejection 43.4 to 43.5 dB (R2, R3, R7, R8, R28)
+   * - trim bench, 30 fixed-seed mismatch samples (CI)
      - tt
-     - worst symbol phase error 1.24 deg, worst amplitude imbalance 0.32 dB
-       (R17)
-   * - p1db bench at 1.73 GHz and 2.44 GHz
+     - worst symbol phase error 0.84 deg (R17)
+   * - p1db bench at 1.73 GHz and 2.44 GHz (CI)
      - tt, slow_cold, fast_hot
-     - op1db at least -3.9 dBm (R1, R5, R6, R26)
+     - op1db at least -4.5 dBm (R1, R5, R6, R26)
    * - tran bench at -20 dBm, data pins driven by gleqa_ctrl through
-       d_cosim
+       d_cosim, DAC on (CI)
      - tt, slow_cold, fast_hot
-     - step error 0.77, 0.70 and 1.12 deg, each symbol checked against the
-       one expected in its window (R9, R10)
-   * - level_top bench at -12 dBm, both edges of each band
+     - step error at most 1.02 deg (R10, R33)
+   * - level_top bench at -12 dBm, both edges of each band, DAC on (CI)
      - tt, slow_cold, fast_hot
-     - step error 1.77, 1.95 and 2.14 deg (R14, R18)
+     - step error at most 2.35 deg (R18, R33)
+   * - s11 and power decks (CI)
+     - tt, slow_cold, fast_hot; power at tt
+     - S11 at most -11.3 dB, power 36.5 mW with the DAC on (R33)
+   * - model bench (CI)
+     - tt, slow_cold, fast_hot
+     - agreement with the transistors at most 0.29 deg, EVM at most 1.94%,
+       carrier rejection at least 41.4 dB against the stretch row's 40 dB
+       (R21, R28)
+   * - cal bench (CI)
+     - tt, slow_cold, fast_hot
+     - null of the bare states 1.51 to 1.73 deg from the trim optimum, 0.32
+       to 0.41 deg with the weighted detector input; one wrong decision at
+       every corner, the integrators holding +59 to +64 mV at the optimum's
+       code (R29, R31, open)
+   * - dac and dac_start decks (CI)
+     - tt, slow_cold, fast_hot
+     - step 0.375 to 0.398 mV, DNL above -0.02 LSB, output change at most
+       0.52 LSB from 1.08 V to 1.32 V, phase margin at least 68.7 deg, error
+       after a supply ramp at most 0.04 LSB (R30)
+   * - dac deck at the crossings (during design)
+     - slow_hot_low, fast_hot_low, fast_cold
+     - the tuned VTUNE lies inside the range at each, output change at most
+       0.87 LSB (R30)
+   * - make temperature
+     - tt at -40 C to 85 C
+     - VTUNE moves by +1.51 mV/C; held at its 27 C value, 17.8 deg at -40 C
+       and 14.3 deg at 85 C; within 2.5 deg for 5.4 C (R27)
+   * - planted faults diffamp_gain_stage_width, ctrl_wrong_tap and
+       tunedac_bit_swap (CI)
+     - gleqa configuration
+     - each caught: model gain row, logic bench, and the DAC DNL row at
+       -256 LSB
    * - make level, seven levels, six frequencies
      - tt, slow_cold, fast_hot, fast_cold
      - on the schematic, worst step error 1.86 deg at -12 dBm and 5.14 deg at
        -5 dBm; on the extracted core, 2.14 deg at -12 dBm and 5.90 deg at -5 dBm (R14,
        R18)
-   * - s11 and power decks
-     - s11 at tt, slow_cold, fast_hot; power at tt
-     - s11 at most -13.4 dB; power 35.8 mW
    * - make crossings (trim, bias and p1db)
      - slow_hot_low, fast_hot_low, ss with bcs passives, ff with wcs passives
      - phase step at most 1.54 deg, VTUNE from 0.62 V to 0.863 V (R12, R19);
@@ -396,14 +426,6 @@ the table says otherwise. The table gives each run and what it showed.
    * - planted faults core_unit_wrong_node and selector_gate_slip
      - the core configuration, in CI
      - both caught by LVS
-   * - model bench
-     - tt, slow_cold, fast_hot
-     - agreement with the transistors 0.34, 0.38 and 0.24 deg over both
-       bands at -20 dBm and -12 dBm (R21); transition time constants of the
-       12 ordered steps, at most 0.52, 0.69 and 0.44 ns, with +90, -90 and
-       180 deg steps printed apart (R16, R24); EVM at most 1.97% from one
-       PRBS-9 period, carrier rejection 33.6 dB at worst against the
-       stretch row's 40 dB
    * - logic bench and reset test (Icarus)
      - none
      - 0 failures over 671 checked symbols, 128, 128, 128 and 127 symbols
@@ -420,11 +442,6 @@ the table says otherwise. The table gives each run and what it showed.
    * - flow of gleqa_ctrl
      - the flow's slow and fast Liberty corners, 5% derate
      - setup slack 27.63 ns, hold slack 0.18 ns, no routing violations
-   * - planted faults diffamp_gain_stage_width and ctrl_wrong_tap
-     - gleqa configuration, in CI
-     - the first moves the model's gain to -11.6 dB at fast_hot and fails
-       the model's own gain row, the second fails the logic bench with
-       995 failed checks
 
 The duration of the last full CI run is given in the README.
 
@@ -434,8 +451,8 @@ The duration of the last full CI run is given in the README.
 R27 is fixed in hardware only. The binary search of the DAC code in the
 symbol logic, the model's detector and its whole search at every corner,
 band, level and mismatch sample, and the search make target on transistors
-are not built. R29 is not met: the detector decides right at tt, but its
-integrators' common mode follows the corner (0.47 V at slow_cold, 0.93 V at
-fast_hot) and leaves an offset of about +13 and -9 LSB there, so one of the
-three decisions is wrong at each of those corners. Both stand in
+are not built. R29 is not met: in CI one of the three decisions is wrong at
+every corner, because the DAC lets VTUNE fall about 20 mV during the
+calibration states (design note 5.14). With VTUNE from a source the detector
+decides right at tt; slow_cold and fast_hot were not rerun that way. Both stand in
 signoff/pending with their attempts.
