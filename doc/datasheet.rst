@@ -539,13 +539,12 @@ Wrong decisions (the two outer codes)              at most 0   1           1    
 =================================================  ==========  ==========  ==========  ==========
 
 In this run every decision says that VTUNE is too low. A rerun of the tt
-decision that saved VTUNE showed that the DAC lets VTUNE fall about 20 mV
-below its code's value while the calibration states switch, some 50 codes,
+decision that saved VTUNE showed that VTUNE falls about 20 mV below its
+code's value, some 50 codes, once the detector's integrators are released,
 so the detector decided on the wrong VTUNE. With VTUNE held by a source at
 the voltages of the same three codes, the integrators end at +2.33, -0.53
 and -3.40 mV and the detector decides right at all three. The decisions row
-is open (section 10) until the DAC holds VTUNE through the calibration
-states. The rounds per decision are not yet set by the rule that the
+is open (section 10) until the path that pulls VTUNE is found. The rounds per decision are not yet set by the rule that the
 difference at two LSB must be five times the worst offset of a mismatch run.
 
 9.3 VTUNE DAC
@@ -651,7 +650,7 @@ The items below were not run or are not covered.
   not run. The logic is not placed beside the analog blocks, and no layout of
   the whole top cell exists.
 - The detector's decisions fail their row at every locked corner, because
-  the DAC does not hold VTUNE through the calibration states (section 9.2). The search logic, the model's search and the search on transistors
+  VTUNE falls while the detector integrates (section 9.2). The search logic, the model's search and the search on transistors
   are not built, so no whole search has been simulated.
 - The detector's decisions were not run on mismatch samples, and the rounds
   per decision are not set from a mismatch run.

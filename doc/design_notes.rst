@@ -511,7 +511,11 @@ in the lead-in and then fell to 20 mV below the code's value during the
 calibration states, so the detector decided on a VTUNE about 50 codes low.
 The same deck with VTUNE held by a source at the voltages of the three codes
 gave integrator differences of +2.33, -0.53 and -3.40 mV and decided right at
-all three. The DAC's 2 pF and its class-A output stage, which sinks freely
-but sources at most 100 uA, do not hold VTUNE against the four resistor gates
-while the states switch. The fix is not made yet, so the decisions row stands
-open.
+all three. VTUNE starts to fall when DRESET releases the integrators, not
+when the states start to switch. A scratch copy of the deck with the DAC's
+output capacitor raised from 2 pF to 20 pF gave the same fall (23 mV), so it
+is not RF ripple on VTUNE but a DC pull. A further run that saved the DAC's
+nodes showed NB steady within 0.03 mV, while the virtual ground of the DAC's
+buffer (node X, the input of its PMOS pair) fell from 0.188 V to 0.180 V, so
+the buffer no longer holds its inputs equal. The path into the buffer is not
+found and no fix is made, so the decisions row stands open.

@@ -452,7 +452,7 @@ R27 is fixed in hardware only. The binary search of the DAC code in the
 symbol logic, the model's detector and its whole search at every corner,
 band, level and mismatch sample, and the search make target on transistors
 are not built. R29 is not met: in CI one of the three decisions is wrong at
-every corner, because the DAC lets VTUNE fall about 20 mV during the
-calibration states (design note 5.14). With VTUNE from a source the detector
+every corner, because VTUNE falls about 20 mV while the detector integrates
+(design note 5.14). With VTUNE from a source the detector
 decides right at tt; slow_cold and fast_hot were not rerun that way. Both stand in
 signoff/pending with their attempts.

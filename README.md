@@ -97,8 +97,8 @@ logic at its slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners.
 The detector's decisions miss their row at every corner in that run: at the
 optimum's code and three codes either side the integrators hold +59 to
 +72 mV, so all three decide that VTUNE is too low. A rerun of the tt decision
-that saved VTUNE found why: the DAC lets VTUNE fall 20 mV below its code's
-value while the calibration states switch, and with VTUNE held by a source at
+that saved VTUNE found why: VTUNE falls 20 mV below its code's value once the
+detector's integrators are released, and with VTUNE held by a source at
 the same three voltages the detector decides right at all three
 (doc/design_notes.rst, note 5.14). The row stands in signoff/pending with
 this finding and both attempts made on the detector. The DAC meets every row
