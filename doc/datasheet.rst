@@ -547,6 +547,47 @@ and -3.40 mV and the detector decides right at all three. The decisions row
 is open (section 10) until the path that pulls VTUNE is found. The rounds per decision are not yet set by the rule that the
 difference at two LSB must be five times the worst offset of a mismatch run.
 
+``make cal`` ran in part on 2026-12-23 on this circuit, with the DAC
+driving VTUNE: the cal bench at tt at -40 C and 85 C, and the level matrix
+at tt (both bands at -30, -20 and -12 dBm). The mismatch samples of the
+target were not run. The table gives each run's decisions at the optimum's
+code and three codes either side.
+
+=========  ====  ===========  ==============  ====  ===============  ===
+Run        Band  Level (dBm)  Offset (codes)  Code  Integrator (mV)  CMP
+=========  ====  ===========  ==============  ====  ===============  ===
+tt, -40 C  lo    -20          -3              492   +96.45           1
+tt, -40 C  lo    -20          +0              495   +88.76           1
+tt, -40 C  lo    -20          +3              498   +81.05           1
+tt, 85 C   lo    -20          -3              858   +30.31           1
+tt, 85 C   lo    -20          +0              861   +29.31           1
+tt, 85 C   lo    -20          +3              864   +28.32           1
+tt, 27 C   lo    -30          -3              631   +4.88            1
+tt, 27 C   lo    -30          +0              634   +4.57            1
+tt, 27 C   lo    -30          +3              637   +4.26            1
+tt, 27 C   hi    -30          -3              642   +1.07            1
+tt, 27 C   hi    -30          +0              645   +0.91            1
+tt, 27 C   hi    -30          +3              648   +0.74            1
+tt, 27 C   lo    -20          -3              631   +67.02           1
+tt, 27 C   lo    -20          +0              634   +64.25           1
+tt, 27 C   lo    -20          +3              637   +61.47           1
+tt, 27 C   hi    -20          -3              642   +39.13           1
+tt, 27 C   hi    -20          +0              645   +37.61           1
+tt, 27 C   hi    -20          +3              648   +36.09           1
+tt, 27 C   lo    -12          -3              631   +230.06          1
+tt, 27 C   lo    -12          +0              634   +220.19          1
+tt, 27 C   lo    -12          +3              637   +210.31          1
+tt, 27 C   hi    -12          -3              642   +188.73          1
+tt, 27 C   hi    -12          +0              645   +181.13          1
+tt, 27 C   hi    -12          +3              648   +173.51          1
+=========  ====  ===========  ==============  ====  ===============  ===
+
+Every decision in these runs says that VTUNE is too low, as in CI, so each
+pair of outer codes has one wrong decision (8 wrong of 16 outer decisions),
+and no code within three of the optimum turns the decision.
+The integrator values carry the fall of VTUNE described above, so they do not
+measure the detector itself.
+
 9.3 VTUNE DAC
 -------------
 

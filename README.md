@@ -100,7 +100,11 @@ optimum's code and three codes either side the integrators hold +59 to
 that saved VTUNE found why: VTUNE falls 20 mV below its code's value once the
 detector's integrators are released, and with VTUNE held by a source at
 the same three voltages the detector decides right at all three
-(doc/design_notes.rst, note 5.14). The row stands in signoff/pending with
+(doc/design_notes.rst, note 5.14). `make cal`, run in part on 2026-12-23
+(tt at -40 and 85 C, and both bands at -30, -20 and -12 dBm at tt; the
+mismatch samples were not run), shows the same: 8 wrong of 16 outer
+decisions, all saying VTUNE is too low (datasheet, section 9.2). The row
+stands in signoff/pending with
 this finding and both attempts made on the detector. The DAC meets every row
 of its own at every corner.
 
