@@ -10,10 +10,11 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from fixture import (BANDS, DATA_EDGE, SYMBOL_PERIOD, MeasurementError, circuit,
-                     dac_code, environment, held_low, run_ngspice)
+from fixture import (BANDS, DATA_EDGE, SYMBOL_PERIOD, TRAN_OPTIONS, MeasurementError, circuit,
+                     dac_code, environment, held_low, run_ngspice, start_point, tran_command)
 from meas import decision, record
 from meas.figures import band_figures
+from meas.cputime import processor_seconds
 import trim
 
 # ----------------------------------------------------------------------------
@@ -63,6 +64,14 @@ def null_scan(env, band_name, vtunes, tag):
     """
     vdd = env["vdd"]
     centre = BANDS[band_name]["freqs"][1]
+    data = f"Vi     ilev  0     {vdd}\nVq     qlev  0     0"
+    controls = (f"Vcal   callev  0  {vdd}\nRcal   callev  cal     100\n"
+                f"Vsign  slev    0  {vdd}\nRsign  slev    dsign   100\n"
+                + held_low(("dreset", "dstrobe")))
+    netlist = (circuit(env, BANDS[band_name]["band"], vtunes[0], data, controls)
+               + "Vrf    src   0     dc 0 ac 1\nRsrc   src   rfin  50\n")
+    start = start_point(env, f"{tag}_start", netlist)
+
     lines = ["set wr_singlescale", "set wr_vecnames"]
     files = {}
     for index, vtune in enumerate(vtunes):
@@ -76,13 +85,7 @@ def null_scan(env, band_name, vtunes, tag):
                       f"ac lin 1 {centre} {centre}",
                       f"wrdata {name} v(xdut.ampout) v({DETECTOR}.gate)",
                       "destroy all"]
-    data = f"Vi     ilev  0     {vdd}\nVq     qlev  0     0"
-    controls = (f"Vcal   callev  0  {vdd}\nRcal   callev  cal     100\n"
-                f"Vsign  slev    0  {vdd}\nRsign  slev    dsign   100\n"
-                + held_low(("dreset", "dstrobe")))
-    deck = (f"gleqa cal null {band_name} band\n"
-            + circuit(env, BANDS[band_name]["band"], vtunes[0], data, controls)
-            + "Vrf    src   0     dc 0 ac 1\nRsrc   src   rfin  50\n"
+    deck = (f"gleqa cal null {band_name} band\n" + netlist + f".include {start}\n"
             + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n")
     folder = run_ngspice(env, tag, deck)
 
@@ -177,14 +180,14 @@ def decision_deck(env, band_name, code, amplitude, rounds, name):
                 + "Rstrb  strblev dstrobe  100")
     stop = end + SETTLE_AFTER
     freq = BANDS[band_name]["freqs"][1]
-    step = 0.02 / freq
     return (f"gleqa cal decision {band_name} band\n"
             + circuit(env, BANDS[band_name]["band"], None, data, controls, code=code)
             + f"Vrf    src   0     sin(0 {amplitude} {freq})\n"
             + "Rsrc   src   rfin  50\n"
+            + TRAN_OPTIONS
             + f".control\nset wr_singlescale\nset wr_vecnames\n"
             + f"save v(cmp) {POSITIVE} {NEGATIVE} v({DETECTOR}.det) v({DETECTOR}.ref)\n"
-            + f"tran 20p {stop:.6e} 0 {step:.4e}\n"
+            + tran_command(stop, freq, "20p")
             + f"wrdata {name}.txt v(cmp) {POSITIVE} {NEGATIVE} v({DETECTOR}.det) v({DETECTOR}.ref)\n"
             + ".endc\n.end\n")
 
@@ -295,3 +298,5 @@ if __name__ == "__main__":
     except MeasurementError as error:
         print(f"cal failed: {error}")
         sys.exit(1)
+    finally:
+        print(f"processor time {processor_seconds():.1f} s")

@@ -11,6 +11,7 @@ import numpy as np
 
 from fixture import DATA_EDGE, ROOT, SYMBOL_PERIOD, MeasurementError, environment, run_ngspice
 from meas import decision, record
+from meas.cputime import processor_seconds
 import cal
 
 # ----------------------------------------------------------------------------
@@ -149,3 +150,5 @@ if __name__ == "__main__":
     except MeasurementError as error:
         print(f"caldet failed: {error}")
         sys.exit(1)
+    finally:
+        print(f"processor time {processor_seconds():.1f} s")

@@ -7,10 +7,11 @@ import sys
 
 import numpy as np
 
-from fixture import (BANDS, ROOT, VTUNE_UNTUNED, MeasurementError, environment,
+from fixture import (BANDS, OP_OPTIONS, ROOT, VTUNE_UNTUNED, MeasurementError, environment,
                      run_ngspice)
 from meas import capsum, record, search
 from meas.figures import band_figures as figures
+from meas.cputime import processor_seconds
 
 COARSE_POINTS = 17
 SEARCH_POINTS = 30
@@ -84,6 +85,7 @@ def evaluate(env, band_name, vtunes, tag):
                       "destroy all"]
     deck = (f"gleqa core {band_name} band {tag}\n"
             + circuit(env, bandn, vtunes[0])
+            + OP_OPTIONS
             + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n")
     folder = run_ngspice(env, tag, deck)
 
@@ -100,26 +102,11 @@ def evaluate(env, band_name, vtunes, tag):
     return results
 
 
-def tune(env, band_name):
-    """Search VTUNE for a zero tuning error in one band."""
-    grid = [float(v) for v in np.linspace(0.0, env["vdd"], COARSE_POINTS)]
-    known = {v: figures(r)["tuning"]
-             for v, r in evaluate(env, band_name, grid, f"{band_name}_grid").items()}
-    for v in grid:
-        print(f"sweep {band_name} band: vtune {v:.4f} V, tuning error {known[v]:+.3f} deg")
-    steps = []
-
-    def error(vtune):
-        if vtune not in known:
-            steps.append(vtune)
-            ratios = evaluate(env, band_name, [vtune], f"{band_name}_step{len(steps)}")[vtune]
-            known[vtune] = figures(ratios)["tuning"]
-        return known[vtune]
-
-    result = search.find_zero(error, 0.0, env["vdd"], SEARCH_POINTS, tol=1e-3, coarse=COARSE_POINTS)
-    low, high = result.bracket
-    print(f"vtune {band_name} band: bracket {low:.4f} V to {high:.4f} V after {result.calls} points")
-    return result.value
+def search_band(env, band_name):
+    """VTUNE of zero tuning error in one band, with the untuned ratios on the way."""
+    return search.search_band(lambda vtunes, tag: evaluate(env, band_name, vtunes, tag),
+                              band_name, 0.0, env["vdd"], SEARCH_POINTS, COARSE_POINTS,
+                              first=[VTUNE_UNTUNED])
 
 
 def capacitance(env):
@@ -142,11 +129,10 @@ def main():
     untuned = {}
     vtune = {}
     for band_name in BANDS:
-        vtune[band_name] = tune(env, band_name)
+        vtune[band_name], ratios = search_band(env, band_name)
         tuned[band_name] = figures(evaluate(env, band_name, [vtune[band_name]],
                                             f"{band_name}_tuned")[vtune[band_name]])
-        untuned[band_name] = figures(evaluate(env, band_name, [VTUNE_UNTUNED],
-                                              f"{band_name}_untuned")[VTUNE_UNTUNED])
+        untuned[band_name] = figures(ratios[VTUNE_UNTUNED])
         for key, value in tuned[band_name].items():
             print(f"{band_name} band tuned {key}: {value:.4f}")
         print(f"{band_name} band untuned step: {untuned[band_name]['step']:.4f}")
@@ -166,3 +152,5 @@ if __name__ == "__main__":
     except MeasurementError as error:
         print(f"core failed: {error}")
         sys.exit(1)
+    finally:
+        print(f"processor time {processor_seconds():.1f} s")

@@ -32,6 +32,23 @@ SYMBOL_PERIOD = 1 / 28e6
 # data pin edges
 DATA_EDGE = 100e-12
 
+# Every operating point of the whole circuit fails its first Newton
+# iterations from zero and is found by gmin stepping, at about 170
+# iterations. A deck that has no nodesets starts there.
+OP_OPTIONS = ".option noopiter\n"
+
+# Whole-circuit transients integrate by the trapezoidal rule with at most
+# 1/25 of a carrier cycle a step. Gear at 1/50, used before, gave the same
+# phase step errors within 0.005 deg at every corner in both bands, at twice
+# the time points (design note 2.6).
+TRAN_OPTIONS = ".option method=trap\n"
+TRAN_CYCLES = 0.04
+
+
+def tran_command(stop, freq, start_step="2p"):
+    """The tran line of a whole-circuit transient at carrier FREQ."""
+    return f"tran {start_step} {stop:.6e} 0 {TRAN_CYCLES / freq:.4e}\n"
+
 
 def environment():
     """Corner settings that signoff passes to a command bench."""
@@ -158,6 +175,29 @@ def dac_code(env, vtune, tag="dac_code"):
     near = outputs([c for c in (guess - 1, guess, guess + 1) if 0 <= c <= top], f"{tag}_near")
     code = min(near, key=lambda c: abs(near[c] - vtune))
     return code, near[code]
+
+
+def start_point(env, name, netlist, setup=()):
+    """Nodesets from one operating point of NETLIST, for the AC decks after it.
+
+    From them Newton reaches each operating point of the same circuit in
+    about 25 iterations, and to the same solution within 2 ppm. The file is
+    written once in the run folder and read by every later deck of the run.
+    """
+    path = env["dir"] / f"{name}.ns"
+    if path.is_file():
+        return path
+    lines = [*setup, "op", f"wrnodev {name}.ic"]
+    deck = (f"gleqa start point {name}\n" + netlist + OP_OPTIONS
+            + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n")
+    folder = run_ngspice(env, name, deck)
+    written = folder / f"{name}.ic"
+    nodes = [line for line in written.read_text().splitlines()
+             if line.startswith(".ic v(")] if written.is_file() else []
+    if not nodes:
+        raise MeasurementError(f"{name}: ngspice wrote no node voltages")
+    path.write_text("".join(f".nodeset {line[4:]}\n" for line in nodes))
+    return path
 
 
 def pwl_sources(vdd, schedule):

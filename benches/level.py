@@ -13,6 +13,7 @@ import numpy as np
 
 from fixture import BANDS, MeasurementError, dac_code, environment
 from meas import figures, finite_number, phase
+from meas.cputime import processor_seconds
 import tran
 import trim
 
@@ -161,3 +162,5 @@ if __name__ == "__main__":
     except MeasurementError as error:
         print(f"level failed: {error}")
         sys.exit(1)
+    finally:
+        print(f"processor time {processor_seconds():.1f} s")

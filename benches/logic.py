@@ -10,6 +10,7 @@ import sys
 from pathlib import Path
 
 import modelsim
+from meas.cputime import processor_seconds
 from modelsim import MeasurementError
 
 RTL = modelsim.ROOT / "rtl"
@@ -81,3 +82,5 @@ if __name__ == "__main__":
     except MeasurementError as error:
         print(f"logic failed: {error}")
         sys.exit(1)
+    finally:
+        print(f"processor time {processor_seconds():.1f} s")

@@ -11,9 +11,10 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from fixture import (BANDS, SYMBOLS, SYMBOL_PERIOD, MeasurementError, circuit,
-                     environment, pwl_sources, run_ngspice)
+from fixture import (BANDS, SYMBOLS, SYMBOL_PERIOD, TRAN_OPTIONS, MeasurementError,
+                     circuit, environment, pwl_sources, run_ngspice, tran_command)
 from meas import evm, figures, phase, record, spectrum, tone, transition
+from meas.cputime import processor_seconds
 import level
 import modelsim
 import tran
@@ -67,8 +68,10 @@ def transient(env, band_name, vtune, freq, schedule, carrier_lines, stop, name):
             + circuit(env, band["band"], vtune, pwl_sources(env["vdd"], schedule))
             + carrier_lines
             + "Rsrc   src   rfin  50\n"
+            + TRAN_OPTIONS
             + ".control\nset wr_singlescale\nset wr_vecnames\n"
-            + f"tran 2p {stop:.6e} 0 {0.02 / freq:.4e}\n"
+            + "save v(rfout) v(src)\n"
+            + tran_command(stop, freq)
             + f"wrdata {name}.txt v(rfout) v(src)\n"
             + ".endc\n.end\n")
     folder = run_ngspice(env, name, deck)
@@ -380,3 +383,5 @@ if __name__ == "__main__":
     except MeasurementError as error:
         print(f"model failed: {error}")
         sys.exit(1)
+    finally:
+        print(f"processor time {processor_seconds():.1f} s")

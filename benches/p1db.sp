@@ -6,7 +6,7 @@
 .param pstart = -24
 .param cycles = 16
 .param tstep  = {cycles/fcar}
-.param tlead  = 100n
+.param tlead  = 50n
 .param steps  = 28
 
 * supply and reference
@@ -26,7 +26,8 @@ Rq     qlev  q     100
 
 * stepped carrier from 50 ohm
 * Step n holds pstart + n dBm incident for a whole number of cycles, so each
-* step starts at a zero crossing. Step 0 also holds the lead-in.
+* step starts at a zero crossing. Step 0 also holds the lead-in, whose 50 ns
+* gave the same P1dB to 0.001 dB as 100 ns.
 Bfcar  fc    0     V = fcar
 Bindex index 0     V = floor(max(time - tlead, 0) / tstep)
 Bamp   amp   0     V = 2 * sqrt(0.1 * pow(10, (pstart + v(index)) / 10))
@@ -53,6 +54,10 @@ Xdut   rfin  rfout i q band vtune iref cal dacen c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 d
 Rload  rfout 0     50
 
 * The run stops just short of step n = steps, which would hold one sample.
+* Trapezoidal steps of 1/20 of a cycle leave the output P1dB 0.1 dB above
+* that at 1/40. Gear at 1/20, used before, put it 0.9 dB too high, because
+* its damping lowers the small-signal gain more than the compressed one.
+.option method=trap
 .tran 2p {tlead + (steps - 0.01)*tstep} 0 {0.05/fcar}
 
 .control

@@ -8,6 +8,7 @@ import sys
 from fixture import BANDS, MeasurementError, environment
 from meas import drift
 from meas.figures import band_figures as figures
+from meas.cputime import processor_seconds
 from trim import evaluate, tune
 
 SEARCH_TEMPS = (-40, 27, 85)
@@ -60,3 +61,5 @@ if __name__ == "__main__":
     except MeasurementError as error:
         print(f"temperature failed: {error}")
         sys.exit(1)
+    finally:
+        print(f"processor time {processor_seconds():.1f} s")

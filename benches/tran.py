@@ -10,9 +10,10 @@ import sys
 
 import numpy as np
 
-from fixture import (BANDS, ROOT, SYMBOLS, SYMBOL_PERIOD, MeasurementError,
-                     circuit, dac_code, environment, pwl_sources, run_ngspice)
+from fixture import (BANDS, ROOT, SYMBOLS, SYMBOL_PERIOD, TRAN_OPTIONS, MeasurementError,
+                     circuit, dac_code, environment, pwl_sources, run_ngspice, tran_command)
 from meas import figures, record, tone
+from meas.cputime import processor_seconds
 import trim
 
 # lead-in symbol 0, then 0, 1, 2, 3 and symbol 0 again
@@ -160,17 +161,16 @@ def run_band(env, band_name, vtune, freq=None, amplitude=SOURCE_AMPLITUDE, name=
     name = f"tran_{band_name}" if name is None else name
     # one nanosecond past the last window, so that it lies inside the record
     stop = windows()[-1][1] + 1e-9
-    # Steps of at most 1/50 of a carrier cycle. At 1/20, gear integration alone
-    # turned the 90 degree symbols back by about 1 degree.
-    step = 0.02 / freq
     deck = (f"gleqa tran {band_name} band\n"
             + circuit(env, band["band"], vtune,
                       logic_sources(env, name, stop) if logic else plain_sources(env["vdd"]),
                       code=code)
             + f"Vrf    src   0     sin(0 {amplitude} {freq})\n"
             + "Rsrc   src   rfin  50\n"
+            + TRAN_OPTIONS
             + ".control\nset wr_singlescale\nset wr_vecnames\n"
-            + f"tran 2p {stop:.6e} 0 {step:.4e}\n"
+            + "save v(rfout) v(src)\n"
+            + tran_command(stop, freq)
             + f"wrdata {name}.txt v(rfout) v(src)\n"
             + ".endc\n.end\n")
     folder = run_ngspice(env, name, deck)
@@ -215,3 +215,5 @@ if __name__ == "__main__":
     except MeasurementError as error:
         print(f"tran failed: {error}")
         sys.exit(1)
+    finally:
+        print(f"processor time {processor_seconds():.1f} s")

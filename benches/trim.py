@@ -7,12 +7,17 @@ import sys
 
 import numpy as np
 
-from fixture import (BANDS, SYMBOLS, VTUNE_UNTUNED, MeasurementError, circuit,
-                     environment, run_ngspice)
+from fixture import (BANDS, SYMBOLS, VTUNE_UNTUNED, MeasurementError, circuit, environment,
+                     run_ngspice, start_point)
 from meas import record, search
 from meas.figures import band_figures as figures
 from meas.figures import worst_rejection_db
+from meas.cputime import processor_seconds
 
+# The search simulates every second point of the 17-point grid, then the one
+# that splits the bracket, and refines two points a run: 13 points a band in
+# three runs, where one point a run took 20 points in five. The optimum and
+# every figure came out the same to 0.0001 deg at tt, slow_cold and fast_hot.
 COARSE_POINTS = 17
 SEARCH_POINTS = 30
 
@@ -30,9 +35,13 @@ def evaluate(env, band_name, vtunes, tag, temp=None):
     """
     band = BANDS[band_name]
     first, _, last = band["freqs"]
-    lines = ["set wr_singlescale", "set wr_vecnames"]
-    if temp is not None:
-        lines.append(f"option temp={temp}")
+    setup = [] if temp is None else [f"option temp={temp}"]
+    netlist = (circuit(env, band["band"], VTUNE_UNTUNED, static_data(0, env["vdd"]))
+               + "Vrf    src   0     dc 0 ac 1\nRsrc   src   rfin  50\n")
+    prefix = band_name if temp is None else f"{band_name}_{temp:+.0f}c"
+    start = start_point(env, f"{prefix}_start", netlist, setup)
+
+    lines = ["set wr_singlescale", "set wr_vecnames", *setup]
     files = {}
     for index, vtune in enumerate(vtunes):
         for symbol, (i, q) in enumerate(SYMBOLS):
@@ -44,9 +53,7 @@ def evaluate(env, band_name, vtunes, tag, temp=None):
                       f"ac lin 3 {first} {last}",
                       f"wrdata {name} v(rfout)",
                       "destroy all"]
-    deck = (f"gleqa trim {band_name} band {tag}\n"
-            + circuit(env, band["band"], vtunes[0], static_data(0, env["vdd"]))
-            + "Vrf    src   0     dc 0 ac 1\nRsrc   src   rfin  50\n"
+    deck = (f"gleqa trim {band_name} band {tag}\n" + netlist + f".include {start}\n"
             + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n")
     folder = run_ngspice(env, tag, deck)
 
@@ -63,28 +70,16 @@ def evaluate(env, band_name, vtunes, tag, temp=None):
     return results
 
 
-def tune(env, band_name, temp=None):
-    """Search VTUNE for a zero tuning error in one band."""
-    vdd = env["vdd"]
-    grid = [float(v) for v in np.linspace(0.0, vdd, COARSE_POINTS)]
+def search_band(env, band_name, temp=None, first=()):
+    """VTUNE of zero tuning error in one band, and the ratios at every VTUNE simulated."""
     prefix = band_name if temp is None else f"{band_name}_{temp:+.0f}c"
-    cache = {v: figures(r)["tuning"]
-             for v, r in evaluate(env, band_name, grid, f"{prefix}_grid", temp).items()}
-    for v in grid:
-        print(f"sweep {band_name} band: vtune {v:.4f} V, tuning error {cache[v]:+.3f} deg")
-    count = [0]
+    return search.search_band(lambda vtunes, tag: evaluate(env, band_name, vtunes, tag, temp),
+                              band_name, 0.0, env["vdd"], SEARCH_POINTS, COARSE_POINTS, prefix, first)
 
-    def error(vtune):
-        if vtune in cache:
-            return cache[vtune]
-        count[0] += 1
-        ratios = evaluate(env, band_name, [vtune], f"{prefix}_step{count[0]}", temp)[vtune]
-        return figures(ratios)["tuning"]
 
-    result = search.find_zero(error, 0.0, vdd, SEARCH_POINTS, tol=1e-3, coarse=COARSE_POINTS)
-    low, high = result.bracket
-    print(f"vtune {prefix} band: bracket {low:.4f} V to {high:.4f} V after {result.calls} points")
-    return result.value
+def tune(env, band_name, temp=None):
+    """The VTUNE of zero tuning error in one band."""
+    return search_band(env, band_name, temp)[0]
 
 
 def main():
@@ -94,10 +89,10 @@ def main():
     vtune = {}
     statics = []
     for band_name in BANDS:
-        vtune[band_name] = tune(env, band_name)
+        vtune[band_name], ratios = search_band(env, band_name, first=[VTUNE_UNTUNED])
         statics.append(evaluate(env, band_name, [vtune[band_name]], f"{band_name}_tuned")[vtune[band_name]])
         tuned[band_name] = figures(statics[-1])
-        untuned[band_name] = figures(evaluate(env, band_name, [VTUNE_UNTUNED], f"{band_name}_untuned")[VTUNE_UNTUNED])
+        untuned[band_name] = figures(ratios[VTUNE_UNTUNED])
         for key, value in tuned[band_name].items():
             print(f"{band_name} band tuned {key}: {value:.4f}")
 
@@ -117,3 +112,5 @@ if __name__ == "__main__":
     except MeasurementError as error:
         print(f"trim failed: {error}")
         sys.exit(1)
+    finally:
+        print(f"processor time {processor_seconds():.1f} s")

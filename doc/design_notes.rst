@@ -500,22 +500,32 @@ small to fix them. A 1 Tohm shunt on every node (the rshunt option in the
 configurations) brings the operating point to 1.4 s. It draws 1 pA per volt,
 far below the leakage of the devices.
 
-5.14 VTUNE pulled by the calibration states
--------------------------------------------
+5.14 VTUNE pulled by the DAC's own oscillation
+-----------------------------------------------
 
 In the CI run every decision said that VTUNE was too low, with the
 integrators at +59 to +64 mV at the optimum's code, although the detector
 had decided right at tt during design. A rerun of the tt decision deck that
-saved VTUNE showed the cause: with the DAC driving VTUNE, VTUNE rose by 9 mV
-in the lead-in and then fell to 20 mV below the code's value during the
-calibration states, so the detector decided on a VTUNE about 50 codes low.
-The same deck with VTUNE held by a source at the voltages of the three codes
-gave integrator differences of +2.33, -0.53 and -3.40 mV and decided right at
-all three. VTUNE starts to fall when DRESET releases the integrators, not
-when the states start to switch. A scratch copy of the deck with the DAC's
-output capacitor raised from 2 pF to 20 pF gave the same fall (23 mV), so it
-is not RF ripple on VTUNE but a DC pull. A further run that saved the DAC's
-nodes showed NB steady within 0.03 mV, while the virtual ground of the DAC's
-buffer (node X, the input of its PMOS pair) fell from 0.188 V to 0.180 V, so
-the buffer no longer holds its inputs equal. The path into the buffer is not
-found and no fix is made, so the decisions row stands open.
+saved VTUNE showed VTUNE, driven by the DAC, rising by 9 mV in the lead-in
+and then falling to 20 mV below the code's value, so the detector decided on
+a VTUNE about 50 codes low. The same deck with VTUNE held by a source at the
+voltages of the three codes gave integrator differences of +2.33, -0.53 and
+-3.40 mV and decided right at all three. A copy of the deck with the DAC's
+output capacitor raised from 2 pF to 20 pF gave the same fall (23 mV).
+
+This note first took the start of the fall at the release of DRESET for its
+cause and looked for a DC path into the DAC's buffer. That was wrong. The
+design review (finding 34) reran the decision deck with DRESET held high,
+with CAL low, and with no carrier and static data, and every run gave the
+same fall. The cause is the DAC's reference. Its regulated cascode (XMrg,
+XMrefc, gate VCN) is a local loop with no margin, and it oscillates near
+42 MHz. The oscillation grows out of the operating point within about
+400 ns and pulls VTUNE down by its rectified swing. The DC sweeps of the dac
+deck, the buffer's AC margin and the start-up ramp at 5 ns steps cannot see
+it. A transient of the DAC alone with the bias block at code 634 and 0.25 pF
+on VTUNE, kicked by 10 uA for 1 ns at 20 ps steps, was run here at tt. It
+never returned: 0.8 us after the kick VTUNE averaged 0.6135 V against
+0.6360 V before it, with 26 mV of ripple and 275 mV peak to peak on VCN. The
+review found the same ring at slow_cold and fast_hot. The DAC is replaced
+by the replica-referred VTUNE generator, and the decisions row stands open
+until then.

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from meas import MeasurementError  # noqa: E402
+from meas.cputime import processor_seconds  # noqa: E402
 from meas.flowreport import corner_slacks, flow_figures  # noqa: E402
 
 CONFIG   = ROOT / "flow" / "config.mk"
@@ -72,3 +73,5 @@ if __name__ == "__main__":
     except MeasurementError as error:
         print(f"flow failed: {error}")
         sys.exit(1)
+    finally:
+        print(f"processor time {processor_seconds():.1f} s")
