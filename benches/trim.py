@@ -95,6 +95,7 @@ def main():
         untuned[band_name] = figures(ratios[VTUNE_UNTUNED])
         for key, value in tuned[band_name].items():
             print(f"{band_name} band tuned {key}: {value:.4f}")
+        print(f"{band_name} band untuned step: {untuned[band_name]['step']:.4f}")
 
     print(f"phase_step_err_deg = {max(t['step'] for t in tuned.values()):.4f}")
     print(f"phase_step_err_untuned_deg = {max(t['step'] for t in untuned.values()):.4f}")

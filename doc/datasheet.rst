@@ -173,8 +173,8 @@ fast_cold             ff       bcs         1.32     -40     make level
 ---------------------------------
 
 The table gives the figures printed by ``signoff run signoff/gleqa.toml``
-in the CI run of ``.ci/run`` on a clean clone on 2026-12-23 (started at
-23:23 UTC), all from the extracted core. Phase figures are taken after the
+in the CI run of ``.ci/run`` on a clean clone on 2026-12-24 (started at
+04:02 UTC), all from the extracted core. Phase figures are taken after the
 VTUNE search of each band and are the worst of the three frequencies of each
 band and of both bands. The limits are the specification's, except the
 -12 dBm row, which is the project's own row on the carrier range. A blank
@@ -190,13 +190,13 @@ Symbol phase error after tuning (deg)          printed       0.71          0.72 
 Amplitude imbalance after tuning (dB)          at most 1     0.25          0.40          0.26          trim
 Gain, RFIN incident to RFOUT (dB)              at least -10  2.70          5.26          0.01          trim
 AC carrier rejection, square-wave (dB)         printed       43.4          43.4          43.5          trim
-Output P1dB at 1.73 GHz (dBm)                  at least -8   -2.89         -3.85         -1.84         p1db
-Output P1dB at 2.44 GHz (dBm)                  at least -8   -3.54         -4.52         -2.82         p1db
+Output P1dB at 1.73 GHz (dBm)                  at least -8   -3.50         -4.37         -2.37         p1db
+Output P1dB at 2.44 GHz (dBm)                  at least -8   -4.30         -5.36         -3.34         p1db
 S11 over both bands (dB)                       at most -7    -11.5         -11.3         -11.5         s11
 Power, worse band, DAC on (mW)                 at most 40    36.5                                      power
-Transient step error at -20 dBm (deg)          at most 5     1.02          0.65          0.69          tran
-Transient amplitude spread at -20 dBm (dB)     printed       0.28          0.40          0.26          tran
-Transient step error at -12 dBm (deg)          at most 5     2.35          2.22          1.47          level_top
+Transient step error at -20 dBm (deg)          at most 5     1.00          0.62          0.66          tran
+Transient amplitude spread at -20 dBm (dB)     printed       0.28          0.39          0.26          tran
+Transient step error at -12 dBm (deg)          at most 5     2.36          2.23          1.48          level_top
 =============================================  ============  ============  ============  ============  =========
 
 The power bench gives 36.5 mW in both bands at tt with the DAC on at code
@@ -208,8 +208,11 @@ The level_top bench drives the pins from plain sources with the same edges.
 Each phase is taken against the incident carrier and checked against the
 symbol expected in its window. The -12 dBm row runs the same sequence at the
 low and high edge of each band. Both transient rows are larger at tt than in
-runs with VTUNE from an ideal source during design (0.55 and 1.73 deg), which
-points at the DAC's output at RF; the cause was not traced. The AC carrier
+runs with VTUNE from an ideal source during design (0.55 and 1.73 deg). The
+DAC's reference oscillates near 42 MHz and moves VTUNE while the sequence
+runs (design notes, note 5.14). The transients integrate by the
+trapezoidal rule at 1/25 of a carrier cycle, and the P1dB rows at 1/20
+(design notes, notes 2.6 and 2.7). The AC carrier
 rejection is 20 log10 of the ratio of symbols 90 and 270 taken apart to taken
 together, less the 3.92 dB of the first sideband of square-wave data, so that
 it reads like the model's row. The gain at fast_hot, 0.01 dB, is low because
@@ -218,9 +221,9 @@ S11 is simulated with the extracted core in place of the core schematic that
 the specification's S11 row names, and with the estimated wire loads of the
 other blocks.
 
-The core alone, in ``signoff run signoff/core.toml`` on 2026-12-23 (driven
+The core alone, in ``signoff run signoff/core.toml`` on 2026-12-24 (driven
 through the source impedance of the balun followers and loaded by the SEL
-followers), has a phase step error of 1.23, 1.22 and 1.25 deg and an
+followers), has a phase step error of 1.23, 1.21 and 1.25 deg and an
 amplitude imbalance of 0.26, 0.40 and 0.27 dB at tt, slow_cold and fast_hot,
 from its extraction.
 
@@ -229,8 +232,10 @@ from its extraction.
 
 VTUNE is found for each part and band by a recorded sweep. The trim bench
 evaluates the tuning error (the circular mean of the four step errors less
-90 deg) on a coarse grid of 17 points from 0 V to VDD and then closes on its
-zero to within 1 mV. The table below gives each band separately, with the
+90 deg) on every second point of a coarse grid of 17 points from 0 V to VDD,
+then at the grid point that splits the bracket, and then closes on its zero
+to within 1 mV, two points a run. The bracket must lie inside the full grid
+and not in its first or last interval. The table below gives each band separately, with the
 step error at the fixed VTUNE of 0.64 V (the tt band-centre value) beside the
 tuned one. It is generated by doc/plots.py from the trim runs of
 ``make plots`` at the locked corners and the four crossings, all on the
@@ -247,13 +252,14 @@ passives, where 0.64 V leaves the network far from its tuned point.
 
    Tuned VTUNE at the locked corners and the crossings, with VDD and the
    margin of two coarse steps (135 mV) below it. Trim runs of make plots,
-   signoff/gleqa.toml and signoff/crossings.toml, 2026-12-23, extracted
+   signoff/gleqa.toml and signoff/crossings.toml, 2026-12-24, extracted
    core.
 
 .. figure:: figures/vtune_sweep.png
 
-   Coarse VTUNE sweep of the trim bench in the low band. Trim runs of make
-   plots, signoff/gleqa.toml and signoff/crossings.toml, 2026-12-23,
+   VTUNE points of the trim bench's search in the low band, every second
+   point of the coarse grid and the points that close on the zero. Trim runs
+   of make plots, signoff/gleqa.toml and signoff/crossings.toml, 2026-12-24,
    extracted core.
 
 4.3 Input match
@@ -263,7 +269,7 @@ passives, where 0.64 V leaves the network far from its tuned point.
 
    S11 at RFIN from 1.5 GHz to 2.7 GHz with BAND = 0 and BAND = 1 at tt,
    slow_cold and fast_hot, both bands shaded. s11_sweep runs of make plots,
-   signoff/gleqa.toml, 2026-12-23, extracted core. Their worst values in
+   signoff/gleqa.toml, 2026-12-24, extracted core. Their worst values in
    the bands equal those of the s11 bench in section 4.1.
 
 4.4 Compression and symbols
@@ -272,14 +278,14 @@ passives, where 0.64 V leaves the network far from its tuned point.
 .. figure:: figures/p1db.png
 
    Output power against incident power, symbol 0, carrier stepped by 1 dB
-   at 2.44 GHz. p1db runs of make plots, signoff/gleqa.toml, 2026-12-23,
+   at 2.44 GHz. p1db runs of make plots, signoff/gleqa.toml, 2026-12-24,
    extracted core.
 
 .. figure:: figures/constellation.png
 
    The four symbols of the tran bench at tt in each band, each against the
    first symbol, with the pins driven by the logic. tran run of make plots,
-   signoff/gleqa.toml, 2026-12-23, extracted core. It prints the same
+   signoff/gleqa.toml, 2026-12-24, extracted core. It prints the same
    figures as the tran run of section 4.1.
 
 4.5 Carrier level
@@ -398,7 +404,7 @@ largest of its kind over both bands.
 
    Output spectrum of the model near the carrier for one PRBS-9 period at
    -20 dBm incident, tt, both bands, 55 kHz bins. Model bench in the run
-   of section 4.1 (signoff run signoff/gleqa.toml, 2026-12-23), with block
+   of section 4.1 (signoff run signoff/gleqa.toml, 2026-12-24), with block
    data from the extracted core.
 
 7. Logic
@@ -533,18 +539,19 @@ Null of the bare states from the optimum (deg)     printed     1.60        1.73 
 Null with the weighted detector input (deg)        printed     0.32        0.41        0.32
 DAC code of the optimum                            printed     634         571         756
 Integrator at -3 / 0 / +3 codes (mV)               printed     +67 / +64   +72 / +59   +64 / +63
-                                                               / +61       / +47       / +62
+                                                               / +62       / +47       / +63
 CMP at -3 / 0 / +3 codes                           printed     1 / 1 / 1   1 / 1 / 1   1 / 1 / 1
 Wrong decisions (the two outer codes)              at most 0   1           1           1
 =================================================  ==========  ==========  ==========  ==========
 
 In this run every decision says that VTUNE is too low. A rerun of the tt
 decision that saved VTUNE showed that VTUNE falls about 20 mV below its
-code's value, some 50 codes, once the detector's integrators are released,
-so the detector decided on the wrong VTUNE. With VTUNE held by a source at
-the voltages of the same three codes, the integrators end at +2.33, -0.53
-and -3.40 mV and the detector decides right at all three. The decisions row
-is open (section 10) until the path that pulls VTUNE is found. The rounds per decision are not yet set by the rule that the
+code's value, some 50 codes, so the detector decided on the wrong VTUNE.
+The fall comes from the DAC's reference, whose regulated cascode oscillates
+near 42 MHz (design notes, note 5.14). With VTUNE held by a source at the
+voltages of the same three codes, the integrators end at +2.33, -0.53 and
+-3.40 mV and the detector decides right at all three. The decisions row is
+open (section 10) until the DAC is replaced by a stable VTUNE generator. The rounds per decision are not yet set by the rule that the
 difference at two LSB must be five times the worst offset of a mismatch run.
 
 ``make cal`` ran in part on 2026-12-23 on this circuit, with the DAC
@@ -629,6 +636,13 @@ the leakage with DACEN low is largest there (482 nA), from the subthreshold
 current of the code switches. Both are well inside what a search needs,
 which relies on monotonic steps (DNL above -1 LSB) alone.
 
+None of these figures shows that the DAC is not stable. The regulated
+cascode of its reference is a local loop whose margin was never shown, and
+it oscillates near 42 MHz. A transient of the DAC alone at tt, kicked by
+10 uA for 1 ns at 20 ps steps, left VTUNE 22 mV low with 26 mV of ripple
+1 us later (design notes, note 5.14). The DAC is to be replaced by a
+replica-referred VTUNE generator.
+
 
 9.4 Search interval and time
 ----------------------------
@@ -680,7 +694,8 @@ The items below were not run or are not covered.
 - At the crossings the trim bench ran in make plots on this circuit, and the
   dac deck at three crossings during design. The bias and p1db runs of make
   crossings belong to the circuit before the balun change and the
-  calibration hardware. tran, s11, power, cal and the model were not run
+  calibration hardware, and the p1db runs to the gear steps that read the
+  output P1dB 0.9 dB high (design notes, note 2.7). tran, s11, power, cal and the model were not run
   there.
 - make level was not rerun after the balun change and the calibration
   hardware, so the tables of section 4.5 describe the earlier circuit.
@@ -691,7 +706,8 @@ The items below were not run or are not covered.
   not run. The logic is not placed beside the analog blocks, and no layout of
   the whole top cell exists.
 - The detector's decisions fail their row at every locked corner, because
-  VTUNE falls while the detector integrates (section 9.2). The search logic, the model's search and the search on transistors
+  the DAC's reference oscillates and pulls VTUNE down while the detector
+  integrates (section 9.2). The search logic, the model's search and the search on transistors
   are not built, so no whole search has been simulated.
 - The detector's decisions were not run on mismatch samples, and the rounds
   per decision are not set from a mismatch run.

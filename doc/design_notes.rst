@@ -183,6 +183,52 @@ instantiated polyphase and selector by name. No row reads the bias deck, so
 signoff run never simulates it, and the first make crossings after the change
 stopped with "unknown subckt ... polyphase". The deck now instantiates core.
 
+2.6 Integration method of the transients
+-----------------------------------------
+
+Note 2.2 put about 0.2 deg of gear integration error into the step error at
+1/50 of a carrier cycle. Runs of the model bench's tran sequence at tt, low
+band, VTUNE from a source, gave 0.540 deg with gear at 1/50, 0.319 deg at
+1/100, 0.704 deg at 1/40, and 0.319 deg with trapezoidal steps at 1/50. Gear
+warps the network's frequency by about four times as much as the
+trapezoidal rule at the same step. Trapezoidal steps at 1/25 gave 0.544 deg,
+and at tt in the high band, slow_cold in the low band and fast_hot in the
+high band they gave 0.003 to 0.004 deg more step error and 0.01 dB more gain
+than gear at 1/50, with half the time points. The tran, level, model and cal
+benches now integrate so. A decision of the cal bench at tt moved its
+integrator difference by 0.16 mV, a sixth of an LSB, at both codes tried,
+with the same decisions. The step error keeps about 0.2 deg of integration
+error, which makes it larger than the converged value.
+
+2.7 P1dB from gear steps
+------------------------
+
+The p1db deck stepped at 1/20 of a cycle with gear, and at tt, 2.44 GHz, it
+gave an output P1dB of -3.54 dBm. Gear at 1/50 gave -4.41 dBm and
+trapezoidal steps at 1/40 gave -4.40 dBm, so the deck read 0.9 dB high.
+Gear's damping lowered the small-signal gain (2.47 dB against 2.92 dB) more
+than the compressed gain. The deck now uses trapezoidal steps at 1/20,
+-4.30 dBm, 0.1 dB from the converged value, at the same number of points. A
+lead-in of 50 ns gave the same P1dB as 100 ns to 0.001 dB and is kept. Fewer
+cycles a step were tried and rejected, because 8 and 12 cycles moved the
+P1dB by 0.24 and 0.08 dB.
+
+2.8 Operating points of the VTUNE search
+----------------------------------------
+
+Every operating point of the whole circuit failed Newton from zero, where
+the PSP models returned nan within a few iterations, and was found by gmin
+stepping in about 270 iterations, so the trim search took 79 s at tt for its
+88 operating points a band. The search now starts each band with one
+operating point that writes nodesets (ngspice's wrnodev), from which every
+later point converges in about 25 iterations to the same solution within
+2 ppm. It also simulates every second point of the 17-point grid in one run,
+then the grid point that splits the bracket with the first estimate, then
+two points a run on either side of the false-position estimate. The bracket
+check on the full grid is unchanged. The trim bench now takes 18 s at tt, 32
+s at slow_cold and 18 s at fast_hot, with every figure the same to 0.0001
+deg. The cal bench's null scan starts from its own nodesets.
+
 3. Layout
 =========
 
@@ -329,6 +375,24 @@ gain row, which the model fault fails, is held at fast_hot, where the gain
 is lowest. The next two runs took 25 min 29 s and 24 min 38 s. The same first run also ended in
 SIGNOFF FAIL on a pending entry for the missed carrier rejection stretch
 row, because a stretch row fails nothing. The row is printed instead.
+
+4.6 CI past its processor budget
+--------------------------------
+
+The clean-clone CI run with the calibration hardware took 38 min 9 s on 8
+cores, against 30 minutes, and the review measured 248 core-minutes. Single
+benches at tt showed where it went: cal 17.8 core-minutes, model 15.3,
+level_top 12.1, tran 7.0, p1db 3.9, power 2.7 and the trim search 1.3,
+repeated in every whole-circuit bench and in 30 mismatch samples. Notes 2.6
+to 2.8 give the cuts. Two other cuts were tried and not taken. A
+lead-in of 30 ns in place of 120 ns moved the level_top step error at tt,
+1.76 GHz, by 0.016 deg with VTUNE from a source, but by -0.6 deg with the
+DAC driving VTUNE, because the DAC's oscillation (note 5.14) had less time to
+grow. The shorter record would hide that fault, so the lead-ins stay until
+the DAC is replaced. A relative tolerance of 1e-3 in place of 1e-4 gave the
+same figures at only 5% less processor time. The power deck with
+trapezoidal steps of 40 ps gave the same power but ran longer than at
+20 ps, because the step control then took over, so it is unchanged.
 
 5. Calibration hardware
 =======================

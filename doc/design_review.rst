@@ -14,9 +14,10 @@ calculation against the requirements. No circuit was simulated in the review.
 A second reading of the plan added cases R12 and R13. A review of the first
 circuit and of the changed plan added R14 to R25, and R26 reviews a change
 made during design. A review of the drawn core and the model, and of the
-plan for the on-chip VTUNE search, added R27 to R33. Every finding below was fixed
-in the plan or in the circuit without easing any requirement, except R27 and
-R29, which section 4 lists as open. The last column
+plan for the on-chip VTUNE search, added R27 to R33, and a review of the
+calibration hardware added R34 to R37. Every finding below was fixed in the
+plan or in the circuit without easing any requirement, except R27, R29, R34,
+R35 and part of R37, which section 4 lists as open. The last column
 names the bench or run that covers the finding, and section 3 states which of
 those runs have been made.
 
@@ -336,6 +337,45 @@ The table lists each failing case, its severity and its fix.
        DAC at the code nearest their trim optimum, and VTUNE carries 2 pF
        on chip.
      - tran, level_top and power rows with DACEN = 1
+   * - R34
+     - The DAC's reference oscillates near 42 MHz. Its regulated cascode
+       (XMrg, XMrefc, VCN) is a local loop whose margin nothing showed, and
+       its rectified swing pulls VTUNE down by 0.7 to 57 mV over the corners,
+       20 mV at tt in the decisions. DC sweeps, the buffer's AC margin and a
+       start-up ramp at 5 ns steps cannot see it.
+     - serious
+     - Every loop, local loops included, shows its loop gain at every corner
+       and returns from a 10 uA, 1 ns kick in a transient at 20 ps steps.
+       The DAC is replaced by the replica-referred VTUNE generator (open).
+     - kick transient of the DAC alone at tt (design note 5.14); the
+       generator's margin and kick rows when it is built
+   * - R35
+     - A code found by the search holds the step error within 2.5 deg for
+       about 5 C, because VTUNE follows temperature at +1.51 mV/C and the
+       DAC's output follows IREF and rppd.
+     - serious
+     - VTUNE referred to a replica of one network resistor held at a
+       resistance set by rppd and a current ratio that the code trims
+       (open).
+     - make temperature with a held code, when the generator is built
+   * - R36
+     - CI took 38 to 40 minutes and 248 core-minutes on 8 cores, past the
+       30 minutes aimed at, and past the 120-minute limit on two cores.
+     - moderate
+     - The VTUNE search takes half the grid and starts from nodesets, the
+       whole-circuit transients integrate by the trapezoidal rule at 1/25 of
+       a cycle, the p1db lead-in is 50 ns. Every row, corner, sample and
+       fault is kept. Design notes 2.6 to 2.8 and 4.6.
+     - CI duration and core-minutes in the README, with the processor time
+       of every bench run
+   * - R37
+     - A stray copy of the trim bench was committed, design note 5.14 named
+       the release of DRESET as the cause of the fall of VTUNE, and RFOUT
+       carries the calibration states while CAL is high.
+     - minor
+     - The copy is removed and note 5.14 names the DAC's oscillation. The
+       RFOUT level with CAL high is stated with the generator (open).
+     - file list of the tree; design note 5.14
 
 
 3. Runs
@@ -343,7 +383,7 @@ The table lists each failing case, its severity and its fix.
 
 The runs below were made on the extracted core with the long-channel network
 of R14, and on the schematics of the blocks that are not drawn. The rows
-marked CI come from the clean-clone CI run of 2026-12-23 on the circuit with
+marked CI come from the clean-clone CI run of 2026-12-24 on the circuit with
 the balun of R28 and the calibration hardware; the others were made on the
 earlier circuit and were not repeated. The table gives each run and what it
 showed.
@@ -365,14 +405,15 @@ showed.
      - worst symbol phase error 0.84 deg (R17)
    * - p1db bench at 1.73 GHz and 2.44 GHz (CI)
      - tt, slow_cold, fast_hot
-     - op1db at least -4.5 dBm (R1, R5, R6, R26)
+     - op1db at least -5.4 dBm, with trapezoidal steps at 1/20 of a cycle
+       (R1, R5, R6, R26)
    * - tran bench at -20 dBm, data pins driven by gleqa_ctrl through
        d_cosim, DAC on (CI)
      - tt, slow_cold, fast_hot
-     - step error at most 1.02 deg (R10, R33)
+     - step error at most 1.00 deg (R10, R33)
    * - level_top bench at -12 dBm, both edges of each band, DAC on (CI)
      - tt, slow_cold, fast_hot
-     - step error at most 2.35 deg (R18, R33)
+     - step error at most 2.36 deg (R18, R33)
    * - s11 and power decks (CI)
      - tt, slow_cold, fast_hot; power at tt
      - S11 at most -11.3 dB, power 36.5 mW with the DAC on (R33)
@@ -442,6 +483,20 @@ showed.
    * - flow of gleqa_ctrl
      - the flow's slow and fast Liberty corners, 5% derate
      - setup slack 27.63 ns, hold slack 0.18 ns, no routing violations
+   * - DAC alone with the bias block at code 634, kicked by 10 uA for 1 ns,
+       20 ps steps (during design)
+     - tt
+     - VTUNE 22.5 mV below its value before the kick, 26 mV of ripple and
+       275 mV peak to peak on VCN, 0.8 to 1 us after the kick (R34)
+   * - tran sequence of the model bench with gear at 1/40, 1/50 and 1/100 of
+       a cycle and trapezoidal steps at 1/25 and 1/50 (during design)
+     - tt both bands, slow_cold low band, fast_hot high band
+     - trapezoidal steps at 1/25 within 0.004 deg of gear at 1/50 in every
+       case; about 0.22 deg of integration error in both (R36)
+   * - clean-clone CI run (CI)
+     - every configuration
+     - 19 min 56 s and 139.1 core-minutes on 8 cores, against 38 min 9 s and
+       248 core-minutes before (R36)
 
 The duration of the last full CI run is given in the README.
 
@@ -452,7 +507,9 @@ R27 is fixed in hardware only. The binary search of the DAC code in the
 symbol logic, the model's detector and its whole search at every corner,
 band, level and mismatch sample, and the search make target on transistors
 are not built. R29 is not met: in CI one of the three decisions is wrong at
-every corner, because VTUNE falls about 20 mV while the detector integrates
-(design note 5.14). With VTUNE from a source the detector
-decides right at tt; slow_cold and fast_hot were not rerun that way. Both stand in
-signoff/pending with their attempts.
+every corner, because the DAC's reference oscillates (R34) and VTUNE falls
+about 20 mV while the detector integrates (design note 5.14). With VTUNE
+from a source the detector decides right at tt; slow_cold and fast_hot were
+not rerun that way. Both stand in signoff/pending with their attempts. R34
+and R35 wait for the replica-referred VTUNE generator, which replaces the
+DAC, and so does the RFOUT level with CAL high of R37.

@@ -18,7 +18,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from meas import MeasurementError, record, rf, stepped  # noqa: E402
-from meas.figures import band_figures  # noqa: E402
 
 RUNS = ROOT / "build" / "plots"
 SIGNOFF_RUN = ROOT / "build" / "signoff" / "gleqa"
@@ -37,6 +36,7 @@ VTUNE_MARGIN_V = 0.135
 SWEEP = re.compile(r"sweep (\w+) band: vtune ([-\d.]+) V, tuning error ([-+\d.]+) deg")
 SYMBOL = re.compile(r"(\w+) band symbol (\d) \(\s*(\d+) deg\): phase\s+([-\d.]+) deg, gain\s+([-\d.]+) dB")
 TUNED = re.compile(r"^(\w+) band tuned (\w+): ([-\d.]+)$")
+UNTUNED = re.compile(r"^(\w+) band untuned step: ([-\d.]+)$")
 VTUNE = re.compile(r"^vtune_(\w+)_v = ([-\d.]+)$")
 
 
@@ -168,15 +168,12 @@ def trim_run(corner):
         rows[band][key] = float(value)
     for band, value in lines(folder / "command.log", VTUNE):
         rows[band]["vtune"] = float(value)
+    for band, value in lines(folder / "command.log", UNTUNED):
+        rows[band]["untuned"] = float(value)
     for band, row in rows.items():
-        missing = {"step", "symbol", "imbalance", "gain", "vtune"} - set(row)
+        missing = {"step", "symbol", "imbalance", "gain", "vtune", "untuned"} - set(row)
         if missing:
             raise MeasurementError(f"{folder}: {band} band lacks {sorted(missing)}")
-
-        # untuned records, one a symbol, V(RFOUT) over the incident half of 1 V
-        ratios = [record.read_ac(folder / f"{band}_untuned_0_{symbol}.txt")["v(rfout)"] / 0.5
-                  for symbol in range(4)]
-        row["untuned"] = band_figures(np.array(ratios))["step"]
     return rows
 
 

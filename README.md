@@ -48,7 +48,7 @@ diffamp, outdrv, caldet, tunedac). The model figures come from the
 real-number model, whose parameters the model bench takes from those same
 netlists at each corner. Every figure was printed by `signoff run
 signoff/gleqa.toml` in the CI run of `.ci/run` on a clean clone of this
-tree with an empty HOME on 2026-12-23 (started 23:23 UTC). The limits are
+tree with an empty HOME on 2026-12-24 (started 04:02 UTC). The limits are
 the specification's, except the rows marked as the project's own. The
 detector is off (CAL low) in every row but the decisions. The tran,
 level_top and power rows run with the DAC driving VTUNE at the code nearest
@@ -64,15 +64,15 @@ the DAC off.
 | Gain, carrier to 50 ohm, worst band (dB) | at least -10 | 2.70 | 5.26 | 0.01 | trim | extracted core |
 | VTUNE, low band / high band (V) | 0 to VDD | 0.636 / 0.640 | 0.631 / 0.635 | 0.641 / 0.647 | trim | extracted core |
 | AC carrier rejection, symbols 90 and 270, square-wave meaning (dB) | printed | 43.4 | 43.4 | 43.5 | trim | extracted core |
-| Output P1dB at 1.73 GHz / 2.44 GHz (dBm) | at least -8 | -2.89 / -3.54 | -3.85 / -4.52 | -1.84 / -2.82 | p1db | extracted core |
+| Output P1dB at 1.73 GHz / 2.44 GHz (dBm) | at least -8 | -3.50 / -4.30 | -4.37 / -5.36 | -2.37 / -3.34 | p1db | extracted core |
 | S11 over both bands (dB) | at most -7 | -11.5 | -11.3 | -11.5 | s11 | extracted core |
 | Power, worst band, DAC on (mW) | at most 40 | 36.5 | | | power | extracted core |
-| Four-symbol transient at -20 dBm, DAC on, worst step error (deg) | at most 5 | 1.02 | 0.65 | 0.69 | tran | extracted core |
-| Four-symbol transient at -20 dBm, amplitude spread (dB) | printed | 0.28 | 0.40 | 0.26 | tran | extracted core |
-| Four-symbol transient at -12 dBm, band edges, DAC on, worst step error (deg) | at most 5 (project row) | 2.35 | 2.22 | 1.47 | level_top | extracted core |
+| Four-symbol transient at -20 dBm, DAC on, worst step error (deg) | at most 5 | 1.00 | 0.62 | 0.66 | tran | extracted core |
+| Four-symbol transient at -20 dBm, amplitude spread (dB) | printed | 0.28 | 0.39 | 0.26 | tran | extracted core |
+| Four-symbol transient at -12 dBm, band edges, DAC on, worst step error (deg) | at most 5 (project row) | 2.36 | 2.23 | 1.48 | level_top | extracted core |
 | Model against transistors, symbol phase error (deg) | at most 1.5 | 0.23 | 0.29 | 0.20 | model | model and extracted core |
-| Model phase step error, tran sequence at -20 and -12 dBm (deg) | at most 5 (project row) | 0.46 | 1.08 | 0.29 | model | model |
-| Model gain, tran sequence at -20 and -12 dBm (dB) | at least -10 (project row, fast_hot) | 2.63 | 4.85 | 0.10 | model | model |
+| Model phase step error, tran sequence at -20 and -12 dBm (deg) | at most 5 (project row) | 0.47 | 1.09 | 0.29 | model | model |
+| Model gain, tran sequence at -20 and -12 dBm (dB) | at least -10 (project row, fast_hot) | 2.62 | 4.85 | 0.10 | model | model |
 | EVM, PRBS-9 at 56 Mb/s, worse of -20 and -12 dBm (%) | at most 5 (stretch) | 1.18 | 1.94 | 1.33 | model | model |
 | Carrier rejection, square-wave data (dB) | at least 40 (stretch) | 41.4 | 43.1 | 43.0 | model | model |
 | Wrong detector decisions, optimum code and 3 LSB either side | at most 0 (project row) | 1 | 1 | 1 | cal | extracted core |
@@ -95,18 +95,20 @@ own. The logic bench runs in Icarus Verilog, and the flow times the routed
 logic at its slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners.
 
 The detector's decisions miss their row at every corner in that run: at the
-optimum's code and three codes either side the integrators hold +59 to
-+72 mV, so all three decide that VTUNE is too low. A rerun of the tt decision
-that saved VTUNE found why: VTUNE falls 20 mV below its code's value once the
-detector's integrators are released, and with VTUNE held by a source at
-the same three voltages the detector decides right at all three
-(doc/design_notes.rst, note 5.14). `make cal`, run in part on 2026-12-23
-(tt at -40 and 85 C, and both bands at -30, -20 and -12 dBm at tt; the
-mismatch samples were not run), shows the same: 8 wrong of 16 outer
-decisions, all saying VTUNE is too low (datasheet, section 9.2). The row
-stands in signoff/pending with
-this finding and both attempts made on the detector. The DAC meets every row
-of its own at every corner.
+optimum's code and three codes either side the integrators hold +47 to
++72 mV, so all three decide that VTUNE is too low. The cause is the DAC, not
+the detector. The regulated cascode of the DAC's reference oscillates near
+42 MHz, and its rectified swing pulls VTUNE about 20 mV below its code's value
+within some hundreds of nanoseconds. With VTUNE held by a source at the same
+three voltages the detector decides right at all three at tt
+(doc/design_notes.rst, note 5.14, and design review R34). `make cal`, run in
+part on 2026-12-23 (tt at -40 and 85 C, and both bands at -30, -20 and
+-12 dBm at tt; the mismatch samples were not run), shows the same: 8 wrong of
+16 outer decisions, all saying VTUNE is too low (datasheet, section 9.2). The
+row stands in signoff/pending with this finding and both attempts made on the
+detector. The DAC meets every row of its own at every corner, but none of
+those rows can see the oscillation, and the DAC is to be replaced by the
+replica-referred VTUNE generator.
 
 The mismatch run of 30 fixed-seed samples at tt, each tuned by its own
 search, gives a worst symbol phase error of 0.84 deg (sample 16) against the
@@ -132,18 +134,19 @@ in opposite directions at slow_cold and fast_hot.
 
 At the corner crossings outside the locked corners (ss and ff at 85 C and
 1.08 V with their own passives, ss with bcs and ff with wcs passives, each at
-1.2 V, 27 C), the trim runs of `make plots` on 2026-12-23 on this circuit
+1.2 V, 27 C), the trim runs of `make plots` on 2026-12-24 on this circuit
 give a phase step error after tuning of at most 1.22 deg, VTUNE from 0.619 V
 to 0.863 V (0.22 V below VDD at ss, 85 C, 1.08 V), and a gain of -2.4 dB at
 ff, 85 C, 1.08 V (doc/trim_table.rst). `make crossings` as a whole was last
 run before the calibration hardware and the balun change; its output P1dB of
 -5.9 and -6.2 dBm at 2.44 GHz at the two hot, low-supply crossings belongs to
-that earlier circuit. The dac deck ran at three crossings during design
+that earlier circuit and to the gear steps that read the P1dB 0.9 dB high
+(doc/design_notes.rst, note 2.7). The dac deck ran at three crossings during design
 (datasheet, section 9.3).
 
 The core alone (`signoff run signoff/core.toml`, driven through the source
 impedance of the balun followers and loaded by the SEL followers) has a
-phase step error of 1.23, 1.22 and 1.25 deg and an amplitude imbalance of
+phase step error of 1.23, 1.21 and 1.25 deg and an amplitude imbalance of
 0.26, 0.40 and 0.27 dB at tt, slow_cold and fast_hot, from its extraction.
 
 ### 1.1 Carrier range
@@ -186,12 +189,11 @@ level run that it names.
 ### 1.2 Plots
 
 The plots below are generated by doc/plots.py from the runs that `make
-plots` made on the extracted core on 2026-12-23, except the spectrum, which it
-reads from the model bench of the CI run of section 1. The make plots runs
-were made with the first cut of the detector, whose 40 fF input capacitor
-loaded the amplifier output 0.1 dB less than the second cut's 60 fF. They are the
-tuned VTUNE at each corner and crossing, the stepped-amplitude p1db run at
-2.44 GHz, and the PRBS-9 spectrum of the model at tt. The datasheet holds
+plots` made on the extracted core on 2026-12-24, on the circuit and benches of
+section 1, except the spectrum, which it reads from the model bench of the CI
+run of section 1. They are the tuned VTUNE at each corner and crossing, the
+stepped-amplitude p1db run at 2.44 GHz, and the PRBS-9 spectrum of the model
+at tt. The datasheet holds
 these and the others (S11, the VTUNE sweep and the transient symbols).
 
 ![Tuned VTUNE at each corner](doc/figures/vtune_corners.png)
@@ -307,10 +309,10 @@ With CAL high, each (I, Q) closes two adjacent phases onto each SEL node.
 | layout/ | the layout script of the core and the generator of its picture |
 | flow/ | the stock-flow configuration, constraints and script of the logic |
 | benches/ | ngspice decks (p1db, s11, s11_sweep, power, bias, dac, dac_settle, dac_start) and the trim, tran, level, core, model, logic, temperature, cal and caldet commands; benches/calibration.toml, the configuration of the mismatch decisions of make cal |
-| meas/ | measurement code: DFT phase, symbol figures and AC carrier rejection, S11, P1dB, VTUNE search, capacitance sums, EVM, spectrum and carrier rejection, transition time, flow reports, VTUNE drift, detector decisions |
+| meas/ | measurement code: DFT phase, symbol figures and AC carrier rejection, S11, P1dB, VTUNE search, capacitance sums, EVM, spectrum and carrier rejection, transition time, flow reports, VTUNE drift, detector decisions, processor time of bench runs |
 | tests/ | pytest cases of meas/ and the benches, their inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | datasheet, design review table, design notes, level, VTUNE and temperature tables, plots and their generators |
+| doc/ | datasheet, design review table, design notes, level, VTUNE and temperature tables, plots and their generators, and doc/cputime.py, the processor-time table of a sign-off run |
 
 ## 5. CI
 
@@ -318,16 +320,75 @@ With CAL high, each (I, Q) closes two adjacent phases onto each SEL node.
 KLayout, Icarus Verilog, Yosys, OpenROAD, patch, the flow scripts at
 `$FLOW_HOME`, ngspice's d_cosim bridge for Icarus, the kit and KLayout's
 Python module are present, installs NumPy and pytest, and runs `make test`,
-which draws the core before sign-off. Its last full run, on a clean clone
-with an empty HOME on 8 cores on 2026-12-23, passed in 38 min 9 s, of which
-`signoff run signoff/gleqa.toml` took 30.5 min for its rows and 5.4 min for
-its three planted faults. That is past the 30 minutes that CI aims at. The
-calibration blocks nearly double the devices of every whole-circuit
-transient, although they are off there, and the cal bench adds three
-decisions at each corner; the tran, model and level_top benches each took
-12 to 16 minutes under the load of the run. It ended with SIGNOFF PASS for
-`signoff/core.toml` and `signoff/crossings.toml`, and SIGNOFF OPEN for
-`signoff/gleqa.toml`, with its one failing row on the pending list.
+which draws the core before sign-off. It then prints the processor time of
+the tests, which the shell sums over every process that they ran. Its last
+full run, on a clean clone with an empty HOME on 8 cores on 2026-12-24
+(started 04:02 UTC), passed in 19 min 56 s and used 139.1 core-minutes
+(user 135 min 41 s, system 3 min 27 s). In it `signoff run
+signoff/gleqa.toml` took 958 s for its rows and 192 s for its three planted
+faults. It ended with SIGNOFF PASS for `signoff/core.toml` and
+`signoff/crossings.toml`, and SIGNOFF OPEN for `signoff/gleqa.toml`, with its
+one failing row on the pending list. The run before this release took
+38 min 9 s, and 248 core-minutes were measured for it. On two cores the
+139 core-minutes would take about 70 minutes, which was not run.
+
+The table gives the core-minutes of every bench run of that CI run by
+corner, largest first. It is printed by doc/cputime.py from the run's
+folders under build/signoff. A command bench prints the processor time of
+itself and of its ngspice runs as its last line. A deck is timed by its
+logs, as the wall time of its single ngspice run and post script, which
+reads high under the load of the run (power used 2.7 core-minutes alone at
+tt). DRC, LVS, extraction and the LVS faults of the core, under a minute in
+all, are not in the table.
+
+| Configuration | Bench | Fault | Runs | tt | slow_cold | fast_hot | tt samples | other | Total |
+|---|---|---|---|---|---|---|---|---|---|
+| gleqa | cal |  | 3 | 10.2 | 10.6 | 10.3 |  |  | 31.1 |
+| gleqa | model |  | 3 | 10.0 | 10.4 | 9.8 |  |  | 30.3 |
+| gleqa | level_top |  | 3 | 7.5 | 7.9 | 7.3 |  |  | 22.7 |
+| gleqa | tran |  | 3 | 4.5 | 5.2 | 4.7 |  |  | 14.5 |
+| gleqa | trim |  | 33 | 0.3 | 0.5 | 0.3 | 9.9 |  | 11.0 |
+| gleqa | model | diffamp_gain_stage_width | 1 |  |  | 10.0 |  |  | 10.0 |
+| gleqa | p1db |  | 6 | 3.0 | 3.1 | 2.8 |  |  | 8.8 |
+| gleqa | power |  | 1 | 5.0 |  |  |  |  | 5.0 |
+| gleqa | dac |  | 3 | 1.3 | 1.8 | 1.6 |  |  | 4.7 |
+| gleqa | dac | tunedac_bit_swap | 3 | 0.8 | 0.7 | 0.8 |  |  | 2.4 |
+| gleqa | flow |  | 1 | 1.0 |  |  |  |  | 1.0 |
+| gleqa | dac_start |  | 3 | 0.3 | 0.2 | 0.2 |  |  | 0.7 |
+| core | core |  | 3 | 0.1 | 0.2 | 0.1 |  |  | 0.4 |
+| crossings | trim |  | 1 |  |  |  |  | 0.3 | 0.3 |
+| gleqa | s11 |  | 3 | 0.0 | 0.0 | 0.0 |  |  | 0.1 |
+| gleqa | logic |  | 1 | 0.0 |  |  |  |  | 0.0 |
+| gleqa | logic | ctrl_wrong_tap | 1 | 0.0 |  |  |  |  | 0.0 |
+| all | | | 72 |  |  |  |  |  | 143.0 |
+
+The cuts that brought the run there keep every row, corner, mismatch sample
+and fault, and ease no limit (doc/design_notes.rst, notes 2.6 to 2.8 and
+4.6). The VTUNE search simulates every second point of its 17-point grid
+and two points a run after that, and every operating point starts from
+nodesets written by the first, so the trim bench takes 18 s at tt against
+79 s before, with every figure the same to 0.0001 deg. The whole-circuit
+transients (tran, level_top, model and the cal decisions) integrate by the
+trapezoidal rule at 1/25 of a carrier cycle, which gave the step errors of
+gear at 1/50 within 0.005 deg at half the time points. The p1db deck
+integrates by the trapezoidal rule at 1/20 of a cycle with a 50 ns lead-in.
+Its gear steps at 1/20 had put the output P1dB 0.9 dB too high, so that row
+moved, toward the converged value. The lead-ins of the tran and level_top
+benches were not shortened, because a shorter record hides the DAC's
+oscillation.
+
+The figures below moved between the CI run of 2026-12-23 and that of
+2026-12-24. Every other figure of section 1 is the same to the digits shown.
+
+| Figure | Bench | Old tt / slow_cold / fast_hot | New tt / slow_cold / fast_hot |
+|---|---|---|---|
+| Output P1dB at 1.73 GHz (dBm) | p1db | -2.89 / -3.85 / -1.84 | -3.50 / -4.37 / -2.37 |
+| Output P1dB at 2.44 GHz (dBm) | p1db | -3.54 / -4.52 / -2.82 | -4.30 / -5.36 / -3.34 |
+| Transient step error at -20 dBm (deg) | tran | 1.02 / 0.65 / 0.69 | 1.00 / 0.62 / 0.66 |
+| Transient amplitude spread at -20 dBm (dB) | tran | 0.28 / 0.40 / 0.26 | 0.28 / 0.39 / 0.26 |
+| Transient step error at -12 dBm (deg) | level_top | 2.35 / 2.22 / 1.47 | 2.36 / 2.23 / 1.48 |
+| Model phase step error (deg) | model | 0.46 / 1.08 / 0.29 | 0.47 / 1.09 / 0.29 |
+| Model gain (dB) | model | 2.63 / 4.85 / 0.10 | 2.62 / 4.85 / 0.10 |
 
 ## 6. Layout
 
