@@ -189,9 +189,9 @@ stopped with "unknown subckt ... polyphase". The deck now instantiates core.
 Note 2.2 put about 0.2 deg of gear integration error into the step error at
 1/50 of a carrier cycle. Runs of the model bench's tran sequence at tt, low
 band, VTUNE from a source, gave 0.540 deg with gear at 1/50, 0.319 deg at
-1/100, 0.704 deg at 1/40, and 0.319 deg with trapezoidal steps at 1/50. Gear
-warps the network's frequency by about four times as much as the
-trapezoidal rule at the same step. Trapezoidal steps at 1/25 gave 0.544 deg,
+1/100, 0.704 deg at 1/40, and 0.319 deg with trapezoidal steps at 1/50, so
+gear at a given step matches the trapezoidal rule at twice that step.
+Trapezoidal steps at 1/25 gave 0.544 deg,
 and at tt in the high band, slow_cold in the low band and fast_hot in the
 high band they gave 0.003 to 0.004 deg more step error and 0.01 dB more gain
 than gear at 1/50, with half the time points. The tran, level, model and cal
@@ -218,7 +218,7 @@ P1dB by 0.24 and 0.08 dB.
 
 Every operating point of the whole circuit failed Newton from zero, where
 the PSP models returned nan within a few iterations, and was found by gmin
-stepping in about 270 iterations, so the trim search took 79 s at tt for its
+stepping in about 270 iterations, so the trim bench took 79 s at tt for its
 88 operating points a band. The search now starts each band with one
 operating point that writes nodesets (ngspice's wrnodev), from which every
 later point converges in about 25 iterations to the same solution within
@@ -380,11 +380,12 @@ row, because a stretch row fails nothing. The row is printed instead.
 --------------------------------
 
 The clean-clone CI run with the calibration hardware took 38 min 9 s on 8
-cores, against 30 minutes, and the review measured 248 core-minutes. Single
+cores, against 30 minutes, and the design review measured 248
+core-minutes. Single
 benches at tt showed where it went: cal 17.8 core-minutes, model 15.3,
 level_top 12.1, tran 7.0, p1db 3.9, power 2.7 and the trim search 1.3,
 repeated in every whole-circuit bench and in 30 mismatch samples. Notes 2.6
-to 2.8 give the cuts. Two other cuts were tried and not taken. A
+to 2.8 give the cuts. Three other cuts were tried and not taken. A
 lead-in of 30 ns in place of 120 ns moved the level_top step error at tt,
 1.76 GHz, by 0.016 deg with VTUNE from a source, but by -0.6 deg with the
 DAC driving VTUNE, because the DAC's oscillation (note 5.14) had less time to
@@ -392,7 +393,9 @@ grow. The shorter record would hide that fault, so the lead-ins stay until
 the DAC is replaced. A relative tolerance of 1e-3 in place of 1e-4 gave the
 same figures at only 5% less processor time. The power deck with
 trapezoidal steps of 40 ps gave the same power but ran longer than at
-20 ps, because the step control then took over, so it is unchanged.
+20 ps, because the step control then took over, so it is unchanged. The
+clean-clone CI runs of 2026-12-24 with the cuts took 19 min 56 s and
+20 min 26 s, and 139.1 and 140.8 core-minutes, on 8 cores.
 
 5. Calibration hardware
 =======================

@@ -328,9 +328,13 @@ full run, on a clean clone with an empty HOME on 8 cores on 2026-12-24
 signoff/gleqa.toml` took 958 s for its rows and 192 s for its three planted
 faults. It ended with SIGNOFF PASS for `signoff/core.toml` and
 `signoff/crossings.toml`, and SIGNOFF OPEN for `signoff/gleqa.toml`, with its
-one failing row on the pending list. The run before this release took
-38 min 9 s, and 248 core-minutes were measured for it. On two cores the
-139 core-minutes would take about 70 minutes, which was not run.
+one failing row on the pending list. A second clean-clone run, on the tree
+with these documents and the untuned line that trim now prints for
+doc/plots.py (started 04:38 UTC), passed in 20 min 26 s with 140.8
+core-minutes and printed the same row figures. The run before this release
+took 38 min 9 s, and the design review measured 248 core-minutes for it. On
+two cores about 140 core-minutes would take about 70 minutes, which was not
+run.
 
 The table gives the core-minutes of every bench run of that CI run by
 corner, largest first. It is printed by doc/cputime.py from the run's
