@@ -66,19 +66,37 @@ level:
 	for corner in tt slow_cold fast_hot fast_cold; do cat build/level/$$corner.out; done; \
 	python3 doc/level.py || status=1; exit $$status
 
-# tuned VTUNE over temperature and a held VTUNE at -40 and 85 C, then its table
+# generator code held over temperature at the corners, the crossings and ten
+# mismatch samples, then its table
+# The bench sets its own temperatures, so slow_hot_low and fast_cold are left
+# out. They have the process and supply of slow_cold and fast_hot.
+TEMPERATURE_CROSSINGS := fast_hot_low,slow_fast_passives,fast_slow_passives
+
 temperature:
-	$(SIGNOFF) sim $(CONFIG) temperature --corner tt --samples 0 --out build/temperature
-	@grep -E '^(tuned|held|lo band|hi band)' build/temperature/spec/temperature/tt/command.log
-	python3 doc/temperature.py
+	@status=0; \
+	$(SIGNOFF) sim $(CONFIG) temperature --corner tt,slow_cold,fast_hot --samples 0 -j 2 \
+	  --out build/temperature/corners || status=1; \
+	$(SIGNOFF) sim signoff/crossings.toml temperature --corner $(TEMPERATURE_CROSSINGS) --samples 0 -j 2 \
+	  --out build/temperature/crossings || status=1; \
+	$(SIGNOFF) sim benches/temperature.toml temperature --corner tt --samples 10 -j 2 \
+	  --out build/temperature/mismatch || status=1; \
+	grep -E '^(tuned|held|.* band code|temperature failed)' build/temperature/corners/spec/temperature/tt/command.log; \
+	python3 doc/temperature.py build/temperature || status=1; exit $$status
 
 # detector decisions outside CI, at tt: both bands at three carrier levels,
 # -40 and 85 C, and ten mismatch samples
+# Every cal run simulates three decisions at once, so signoff starts one run
+# at a time and the target holds three cores.
 cal:
-	$(SIGNOFF) sim $(CONFIG) cal_matrix --corner tt --samples 0 --out build/cal/levels
-	$(SIGNOFF) sim $(CONFIG) cal --corner tt --samples 0 --at temp=-40,85 -j 2 --out build/cal/temperature
-	$(SIGNOFF) sim benches/calibration.toml cal --corner tt --samples 10 -j 2 --out build/cal/mismatch
-	@grep -h -E '^(decision|steeper|.* band: (null|DAC code))' build/cal/*/spec/cal*/*/command.log
+	@status=0; \
+	$(SIGNOFF) sim $(CONFIG) cal_matrix --corner tt --samples 0 -j 1 --out build/cal/levels || status=1; \
+	$(SIGNOFF) sim $(CONFIG) cal --corner tt --samples 0 --at temp=-40,85 -j 1 \
+	  --out build/cal/temperature || status=1; \
+	$(SIGNOFF) sim benches/calibration.toml cal --corner tt --samples 10 -j 1 \
+	  --out build/cal/mismatch || status=1; \
+	grep -H -E '^(decision|vtune .* code|rfout|steeper|comparator threshold|rounds rule|.* band: (null|optimum|generator code)|.* band .* dBm: |cal failed)' \
+	  build/cal/*/spec/cal*/*/command.log; \
+	exit $$status
 
 # datasheet plots and VTUNE table from fresh runs at the corners and crossings
 # The model spectrum is read from the last signoff run of gleqa.toml.

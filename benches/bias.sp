@@ -48,12 +48,12 @@ Vsdac   vdd sdac   0
 
 Xbias   iref nb vcg vcs vpair vp sbias 0              bias
 Xbalun  rfin outp outn nb vcg sbalun 0                balun
-Xcore   outp outn selp seln s0 s1 s2 s3 vtune bandn 0 core
+Xcore   outp outn selp seln s0 s1 s2 s3 vtn bandn 0   core
 Xdrv    i q band cal s0 s1 s2 s3 bandn sdrv 0         gatedrv
 Xamp    selp seln ampout nb vcs vpair samp 0          diffamp
 Xout    ampout rfout nb sout 0                        outdrv
 Xdet    ampout cal dsign dreset dstrobe cmp nb vp sdet 0 caldet
-Xdac    dacen c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 vtune nb sdac 0 tunedac
+Xdac    dacen c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 vtn vtune nb sdac 0 tunedac
 
 .control
 * idle current from a transient, since a failed operating point would pass silently

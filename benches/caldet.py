@@ -30,17 +30,17 @@ EXCESS = np.linspace(0.012, 0.022, 6)
 def schedule(rounds):
     """Per state: (sign, reset, decision index); strobe times; record end.
 
-    Each decision runs the cal bench's lead-in and rounds and strobes in its
-    last state.
+    Each decision runs the cal bench's lead-in and rounds, then one state A
+    with DRESET low in whose blanking it strobes.
     """
     period = SYMBOL_PERIOD
-    order = cal.state_order(rounds)
+    order = cal.state_order(rounds) + [cal.STATES[0]]
     lead_in = 4 * cal.LEAD_IN_ROUNDS
     states = []
     strobes = []
     for k in range(len(EXCESS)):
+        strobes.append((len(states) + len(order) - 1) * period + cal.STROBE_DELAY)
         states += [(sign, int(n < lead_in), k) for n, (_, _, sign) in enumerate(order)]
-        strobes.append(len(states) * period - cal.STROBE_LEAD)
     return states, strobes, len(states) * period
 
 
@@ -63,7 +63,7 @@ def deck(env, rounds, name):
                           (time + cal.STROBE_WIDTH, 1), (time + cal.STROBE_WIDTH + DATA_EDGE, 0)]
     strobe_wave = " ".join(f"{t:.6e} {v * vdd:.4f}" for t, v in strobe_points)
 
-    stop = end + cal.SETTLE_AFTER
+    stop = end
     return f"""\
 gleqa caldet alone
 .include {env['header']}
@@ -119,7 +119,7 @@ def main():
     differences = []
     decisions = []
     for k, strobe in enumerate(strobes):
-        result = decision.read_decision(data, strobe, strobe + cal.STROBE_WIDTH,
+        result = decision.read_decision(data, strobe, strobe + cal.READ_DELAY,
                                         env["vdd"], "v(xdet.intp)", "v(xdet.intn)")
         differences.append(result["difference"])
         decisions.append(result["cmp"])

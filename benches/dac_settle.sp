@@ -33,7 +33,7 @@ Rc8    c8lev c8    100
 Vc9    c9lev 0     pwl(0 0 2u 0 2.0001u {vdd} 10u {vdd} 10.0001u 0 14u 0 14.0001u {vdd} 24u {vdd} 24.0001u 0)
 Rc9    c9lev c9    100
 
-Xdac   en c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 vtune nb vdd 0 tunedac
+Xdac   en c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 vtune pin nb vdd 0 tunedac
 
 * VTUNE net, gates of the four network resistors
 Cvt    vtune 0     0.25p

@@ -24,7 +24,7 @@ Rc7    codelev c7  100
 Rc8    codelev c8  100
 Rc9    codelev c9  100
 
-Xdac   en c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 vtune nb vdd 0 tunedac
+Xdac   en c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 vtune pin nb vdd 0 tunedac
 
 * VTUNE net, gates of the four network resistors
 Cvt    vtune 0     0.25p
@@ -35,19 +35,24 @@ save v(vtune)
 
 * ramp at code 0, then at code 1023
 * Both transients start with every node at 0 V, as the part does at power-up.
-tran 5n 10u 0 5n uic
+* Steps of at most 50 ps follow a ring far above the loop's unity-gain
+* frequency, which 5 ns steps hid; the record ends 0.4 us after the check.
+tran 50p 3.4u 0 50p uic
 wrdata dac_start_0.txt v(vtune)
 alter vselect dc = 1
-tran 5n 10u 0 5n uic
+tran 50p 3.4u 0 50p uic
 wrdata dac_start_1023.txt v(vtune)
 
 * operating points at the full supply, the reference for the ramp
+* Each starts from reset, the state of a fresh run, since an operating point
+* from nothing after other analyses has needed ngspice's transient fallback.
 * Values are written in microvolts, since echo keeps six digits.
 echo "code vout_uv" > dac_start_op.txt
-alter vselect dc = 0
+reset
 op
 let vout = v(vtune) * 1e6
 echo "0 $&vout" >> dac_start_op.txt
+reset
 alter vselect dc = 1
 op
 let vout = v(vtune) * 1e6

@@ -7,8 +7,6 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from meas import MeasurementError  # noqa: E402
@@ -19,22 +17,28 @@ CODES     = 1024
 RAMP_END  = 1e-6
 CHECK     = RAMP_END + 2e-6
 END_LSB   = 0.5    # last sample against the operating point
+APPROACH  = 0.8    # largest ratio of the last error to the error at CHECK for an output still approaching
 
 
 def start_error(time, volts, target, lsb):
-    """Output error at CHECK, in LSB, after the output has reached target by the end of the record.
+    """Output error at CHECK, in LSB, of an output that reaches or approaches target.
 
-    A record that ends away from the operating point means the circuit sat in
-    another state or was still starting, and fails rather than giving a figure.
+    The record must end within END_LSB of the operating point, or with its
+    error fallen below APPROACH times the error at CHECK: a slow start gives
+    its figure, which the row then judges. A record that ends away from the
+    operating point and no nearer to it means the circuit sat in another
+    state, and fails rather than giving a figure.
     """
     if not lsb > 0:
         raise MeasurementError(f"start: LSB {lsb} not positive")
     if time[-1] < CHECK:
         raise MeasurementError(f"start: record ends at {time[-1]:.3g} s, before {CHECK:.3g} s")
+    error = abs(final_value(time, volts, CHECK) - target) / lsb
     end = abs(volts[-1] - target) / lsb
-    if end > END_LSB:
-        raise MeasurementError(f"start: output ends {end:.3g} LSB from its operating point")
-    return abs(final_value(time, volts, CHECK) - target) / lsb
+    if end > END_LSB and not end < APPROACH * error:
+        raise MeasurementError(f"start: output ends {end:.3g} LSB from its operating point, "
+                               f"{error:.3g} LSB at the check")
+    return error
 
 
 def main():

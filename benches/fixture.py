@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from meas import MeasurementError  # noqa: E402
+from meas.codes import nearest_code  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # bands and symbols
@@ -134,17 +135,20 @@ Rload  rfout 0     50
 """
 
 
-def dac_code(env, vtune, tag="dac_code"):
-    """The DAC code whose output lies nearest VTUNE at this corner.
+def dac_code(env, vtune, tag="dac_code", temp=None):
+    """The generator code whose output lies nearest VTUNE at this corner.
 
-    Operating points of the bias block and the DAC alone: the two end codes
-    give a first guess, and the codes either side of it settle the nearest.
-    Returns (code, output in volts).
+    Operating points of the bias block and the generator alone. On a mismatch
+    sample the generator alone draws other values than in the whole circuit,
+    because the draws follow the order of the devices, so there the code is
+    only a first guess (meas.codes and the temperature bench). A temperature
+    other than the corner's is set by ngspice's temp option. Returns (code,
+    output in volts).
     """
     top = 2 ** CODE_BITS - 1
 
     def outputs(codes, name):
-        lines = []
+        lines = [] if temp is None else [f"option temp={temp}"]
         for index, code in enumerate(codes):
             for k in range(CODE_BITS):
                 lines.append(f"alter Vc{k} dc = {((code >> k) & 1) * env['vdd']}")
@@ -154,7 +158,7 @@ def dac_code(env, vtune, tag="dac_code"):
                 f"Vdd    vdd   0     {env['vdd']}\nIref   vdd   iref  50u\n"
                 f"Xbias  iref  nb    vcg   vcs   vpair vp vdd 0 bias\n"
                 f"{code_pins(env['vdd'], 0)}\n"
-                f"Xdac   dacen {CODE_NETS} vtune nb vdd 0 tunedac\n"
+                f"Xdac   dacen {CODE_NETS} vtune pin nb vdd 0 tunedac\n"
                 "Cvt    vtune 0     0.25p\n"
                 ".control\n" + "\n".join(lines) + "\n.endc\n.end\n")
         folder = run_ngspice(env, name, deck)
@@ -171,10 +175,16 @@ def dac_code(env, vtune, tag="dac_code"):
     if not ends[0] < vtune < ends[top]:
         raise MeasurementError(f"VTUNE {vtune:.4f} V outside the DAC range "
                                f"{ends[0]:.4f} V to {ends[top]:.4f} V")
+
+    # The transfer bends, so the straight-line guess can land some codes away.
+    runs = []
+
+    def near(codes):
+        runs.append(codes)
+        return outputs(codes, f"{tag}_near{len(runs)}")
+
     guess = round((vtune - ends[0]) / (ends[top] - ends[0]) * top)
-    near = outputs([c for c in (guess - 1, guess, guess + 1) if 0 <= c <= top], f"{tag}_near")
-    code = min(near, key=lambda c: abs(near[c] - vtune))
-    return code, near[code]
+    return nearest_code(near, vtune, top, guess)
 
 
 def start_point(env, name, netlist, setup=()):
@@ -221,10 +231,13 @@ def run_ngspice(env, name, deck):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
+    errors = folder / f"{name}.err"
+
+    # Notes on stderr, such as gmin stepping, once split an echoed line of
+    # stdout in two, so the two streams go to separate files.
+    with open(log, "w") as out, open(errors, "w") as err:
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=out, stderr=err)
+    text = log.read_text(errors="replace") + "\n" + errors.read_text(errors="replace")
     bad = [line for line in text.splitlines()
            if line.lower().startswith(("error", "fatal"))
            or "timestep too small" in line.lower()

@@ -26,8 +26,8 @@ Rdsign  dsign   0     100
 Rdreset dreset  0     100
 Rdstrobe dstrobe 0    100
 
-* DAC on at the code nearest the tt trim optimum, 0.64 V
-.param code = 644
+* VTUNE generator on at the code nearest the tt trim optimum, 0.64 V
+.param code = 457
 Vdacen  enlev   0     {vdd}
 Rdacen  enlev   dacen 100
 Vc0     c0lev   0     {vdd * (floor(code / 1) - 2 * floor(code / 2))}
@@ -68,7 +68,7 @@ meas tran ilo avg i(Vdd) from=50n to=200n
 meas tran vlo avg v(vdd) from=50n to=200n
 let plo = -ilo*vlo*1e3
 meas tran vdac avg v(vtune) from=50n to=200n
-echo "power high band $powerhi mW, low band $&plo mW, VTUNE from the DAC $&vdac V"
+echo "power high band $powerhi mW, low band $&plo mW, VTUNE from the generator $&vdac V"
 let power_mw = max($powerhi, plo)
 print power_mw
 .endc

@@ -17,8 +17,10 @@ from meas.cputime import processor_seconds
 import trim
 
 # lead-in symbol 0, then 0, 1, 2, 3 and symbol 0 again
+# One symbol of lead-in is enough now that VTUNE's generator is stable. At tt
+# the step error came out 0.5054 deg against 0.5053 deg with 120 ns.
 SEQUENCE = (0, 1, 2, 3, 0)
-LEAD_IN = 120e-9
+LEAD_IN = 30e-9
 EDGE = 100e-12
 SOURCE_AMPLITUDE = 0.063      # open circuit, -20 dBm incident
 

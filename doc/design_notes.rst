@@ -596,3 +596,124 @@ never returned: 0.8 us after the kick VTUNE averaged 0.6135 V against
 review found the same ring at slow_cold and fast_hot. The DAC is replaced
 by the replica-referred VTUNE generator, and the decisions row stands open
 until then.
+
+6. VTUNE generator
+==================
+
+The failures below were met while the replica-referred VTUNE generator
+replaced the DAC, in development decks of the generator alone with the bias
+block (not kept) and with ``signoff sim signoff/gleqa.toml BENCH --corner tt``.
+
+6.1 Decoder cost in every transient
+-----------------------------------
+
+A static CMOS decoder of the five upper code bits into 31 thermometer lines
+needs about 220 transistors. A 60 ns whole-circuit transient of the tran
+bench took 11.9 s, and 25.1 s with 240 extra static transistors in the
+netlist, because every device is evaluated at every time point whether it
+switches or not. The comparison of the upper bits with each segment's index
+is therefore made by the current switches themselves (80 NMOS switches gated
+by CODE5 to CODE9, no decoder). The generator has 147 transistors against
+the DAC's 72, and the same transient now takes 17.0 s against 14.6 s.
+
+6.2 Folded first stage with resistor folds
+------------------------------------------
+
+The first amplifier folded the PMOS pair into rppd sinks with NMOS cascodes.
+The diode side of the PMOS load sat at 0.72 V and the output side at 0.34 V,
+so the cascodes saw drain voltages 0.37 V apart, and their DIBL moved the
+fold nodes 13 mV apart. The fold resistors turned that into 1 uA of pair
+current, an 11 mV systematic offset against a V_D of 80 mV, which would
+drift with the pair's gm over temperature. The amplifier is now a plain
+two-stage one, with an NMOS mirror load and an output device at the load's
+current density, so that X2 sits at XA.
+
+6.3 Input pair in triode at fast_hot
+------------------------------------
+
+With the pair's wells on its sources, TAIL sat only 0.32 V above the gates at
+fast_hot, and the drains at the load's VGS left the pair 71 to 79 mV of VDS
+against 148 mV of saturation voltage. The offset rose to 1.4 and 2.2 mV at
+the two code ends. The wells are now on VDD, whose body effect lifts TAIL by
+about 0.1 V. At ff, 85 C and 1.08 V the pair was still 7 mV short of
+saturation and VTUNE moved by 0.6 mV from 1.08 V to 1.32 V, so the pair is
+now half as wide, in moderate inversion, and the loads 1.5 times as wide.
+The pair keeps 55 mV of VDS to spare there.
+
+6.4 Second pole from the output device
+--------------------------------------
+
+The first output device was 8 um long, for a low offset. Its gate added about
+2.3 pF to X2, which put the second pole near 5 MHz, and the loop had -10 deg
+of margin at slow_cold, code 0, where the replica's feedback factor is
+highest (0.45). The output device is now 4 um long at 37 uA, and the lift
+resistor is bypassed by 1.5 pF. With a 2 pF Miller capacitor the margin by
+voltage injection was still 57 deg at the fast_cold crossing, code 0. The
+Miller capacitor is now 2.5 pF, and the margin by voltage injection is 72 to
+88 deg at the three locked corners and at least 73 deg at the five crossings,
+at every code whose VTUNE the output can reach.
+
+6.5 DC gain at fast_hot
+-----------------------
+
+The two stages gave 60.1 dB at fast_hot, code 0, limited by the output
+conductance of the 2 um pair and of the 4 um output device. A cascode with
+its gate on NB, which needs no bias of its own, raised it to 71 dB there.
+With the later changes of notes 6.3 and 6.4 the amplifier's DC gain is at
+least 68 dB at the three locked corners at every code, by voltage injection
+in development decks.
+
+6.6 V_D across the corners
+--------------------------
+
+The first unit line came from an NB copy 4 um long, against the NB unit's
+0.3 um, so its share of IREF moved with the corner. V_D was 45, 58 and 36 mV
+at tt, slow_cold and fast_hot, and the replica's feedback factor spread with
+it. A copy built of NB units feeds a 390-unit diode (note 6.9), and V_D is
+now 36, 39 and 33 mV.
+
+6.7 Held-code drift from the rppd reference
+-------------------------------------------
+
+With R_A and the lift resistor in plain rppd, a code held from 27 C left
+VTUNE 4.0 mV high at -40 C and 8.4 mV low at 85 C at tt, against the VTUNE
+at which one network device keeps its 27 C resistance. About half of that is
+rppd's +160 ppm/C, the rest the replica's own small drift against the
+network. An rhigh tail of about a tenth of the resistance brings the mix to
+-107 ppm/C at tt, -134 at slow_cold and -73 at fast_hot, and the held-code
+VTUNE is now within 1.6 mV of the constant-resistance VTUNE from -40 to 85 C
+at tt, ss and ff.
+
+6.8 Nearest code on a bent transfer
+-----------------------------------
+
+The benches found the code nearest the trim optimum from a straight line
+through the two end codes and the codes either side of its guess. The
+generator's transfer bends, and the tran bench at tt took code 427
+(0.6330 V) for an optimum of 0.6363 V, about 13 codes away. The search now
+moves its guess by the local slope until the three codes straddle the
+optimum.
+
+6.9 Supply step of the unit current
+-----------------------------------
+
+The unit line first came from one quarter-width NB finger, 0.3 um long. Its
+drain follows VDD, and its output conductance moved I_u, and with it V_D, by
+9.6 % from 1.08 V to 1.32 V. The current ratio held, but V_D and the lift
+moved, and VTUNE at tt moved by 0.08 to 0.4 mV from code 0 to code 1023,
+up to 1.6 LSB. Both NB copies are now stacks of four NB units, as in the
+DAC's reference leg before. VTUNE now moves by at most 0.13 mV (0.5 LSB) at
+tt and slow_cold, and by 0.3 mV (0.7 LSB) at fast_hot, code 0, at every code
+whose VTUNE the output reaches at 1.08 V.
+
+6.10 Lead-in of the whole-circuit transients
+--------------------------------------------
+
+The tran and level_top benches kept a 120 ns lead-in while the DAC
+oscillated, because a shorter record hid the oscillation (note 4.6). With
+the generator, whose kick returns at every corner, the tran bench at tt gave
+0.5054 deg with a 30 ns lead-in against 0.5053 deg with 120 ns, in 195 s of
+processor time against 271 s. Both benches now run one symbol of lead-in.
+The step error of the tran bench at tt fell from 1.00 deg with the DAC to
+0.51 deg with the generator, and that of level_top from 2.36 to 1.76 deg,
+because the DAC's oscillation had moved the last symbols.

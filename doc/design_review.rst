@@ -15,9 +15,10 @@ A second reading of the plan added cases R12 and R13. A review of the first
 circuit and of the changed plan added R14 to R25, and R26 reviews a change
 made during design. A review of the drawn core and the model, and of the
 plan for the on-chip VTUNE search, added R27 to R33, and a review of the
-calibration hardware added R34 to R37. Every finding below was fixed in the
-plan or in the circuit without easing any requirement, except R27, R29, R34,
-R35 and part of R37, which section 4 lists as open. The last column
+calibration hardware added R34 to R37, and a review of the VTUNE generator
+plan added R38 to R42. Every finding below was fixed in the plan or in the
+circuit without easing any requirement, except R27 and R29, which section 4
+lists as open. The last column
 names the bench or run that covers the finding, and section 3 states which of
 those runs have been made.
 
@@ -344,20 +345,25 @@ The table lists each failing case, its severity and its fix.
        20 mV at tt in the decisions. DC sweeps, the buffer's AC margin and a
        start-up ramp at 5 ns steps cannot see it.
      - serious
-     - Every loop, local loops included, shows its loop gain at every corner
-       and returns from a 10 uA, 1 ns kick in a transient at 20 ps steps.
-       The DAC is replaced by the replica-referred VTUNE generator (open).
-     - kick transient of the DAC alone at tt (design note 5.14); the
-       generator's margin and kick rows when it is built
+     - The DAC is replaced by the replica-referred VTUNE generator, whose one
+       loop (the replica, a two-stage Miller amplifier and VTUNE) has no
+       local loop inside it. Its loop gain is taken by two injections at
+       three codes at every corner, and a 10 uA, 1 ns kick into VTUNE in a
+       transient at 20 ps steps must return within 1 LSB.
+     - dac rows dac_phase_margin, dac_dc_gain and the kick row of the
+       dac_kick deck at every corner; the tran, level_top and power rows with
+       the generator driving VTUNE; the cal decisions
    * - R35
      - A code found by the search holds the step error within 2.5 deg for
        about 5 C, because VTUNE follows temperature at +1.51 mV/C and the
        DAC's output follows IREF and rppd.
      - serious
-     - VTUNE referred to a replica of one network resistor held at a
-       resistance set by rppd and a current ratio that the code trims
-       (open).
-     - make temperature with a held code, when the generator is built
+     - VTUNE is referred to a replica of one network resistor, held at
+       R_A x 64 / (1050 + code), so the code trims a resistance ratio and
+       VTUNE follows the network's threshold and mobility. R_A mixes rppd
+       with a tenth of rhigh, whose temperature coefficients cancel.
+     - held_step_err row at tt (CI), make temperature at every process
+       corner, three crossings and ten mismatch samples
    * - R36
      - CI took 38 to 40 minutes and 248 core-minutes on 8 cores, past the
        30 minutes aimed at, and past the 120-minute limit on two cores.
@@ -374,8 +380,53 @@ The table lists each failing case, its severity and its fix.
        carries the calibration states while CAL is high.
      - minor
      - The copy is removed and note 5.14 names the DAC's oscillation. The
-       RFOUT level with CAL high is stated with the generator (open).
-     - file list of the tree; design note 5.14
+       RFOUT level with CAL high is stated in the datasheet, section 9.2.
+     - file list of the tree; design note 5.14; a decision transient of
+       the cal bench
+   * - R38
+     - A single-stage amplifier with its PMOS pair at V_D cannot reach the
+       top of the VTUNE range (about 0.88 V at ss, 85 C, 1.08 V), and an
+       output that follows VDD puts about 2.4 mV on the input over the
+       supply range.
+     - serious
+     - Two stages: a PMOS pair with its wells on VDD, an NMOS mirror load,
+       and an NMOS common-source output with a cascode on NB and a PMOS load
+       mirrored from IREF, Miller-compensated; the VTUNE pin joins through
+       19 kohm of rppd.
+     - dac rows dac_dc_gain, dac_supply_step and dac_phase_margin at every
+       corner; the dac deck at the crossings (make crossings)
+   * - R39
+     - A replica held at V_D copies its large-signal V/I, not the network's
+       resistance at VDS = 0, and misplaces VTUNE by (V_D/2)(1/m - 1) over
+       temperature.
+     - serious
+     - The replica's gate is lifted V_D/2 above VTUNE by half the reference
+       current through a copy of R_A, and V_D is about 35 mV.
+     - held_step_err row at tt; make temperature
+   * - R40
+     - A binary 10-bit array of weak-inversion units has a DNL sigma near
+       4 LSB at the MSB.
+     - serious
+     - Units of 0.3 um x 10 um in strong inversion, about 0.6 % sigma; the
+       upper five bits switch 31 thermometer segments of 32 units, the lower
+       five are binary, so a segment boundary compares 32 units with 31.
+     - dac_dnl row over ten fixed-seed mismatch samples at tt
+   * - R41
+     - A ratio span of 1.5 to 1 misses the passive corners with the
+       mismatch.
+     - serious
+     - I_R runs from 1050 to 2073 units, a span of 1.97 to 1.
+     - dac deck range at every corner; make temperature codes at the
+       corners, crossings and mismatch samples
+   * - R42
+     - The replica's mismatch grows at -40 C, the loop gain through the
+       replica changes about fourfold over the corners, and the ratio must
+       not follow VDD.
+     - moderate
+     - The held-code run includes the mismatch samples; the margin and the
+       kick are taken at both code ends and mid-range; every unit source's
+       drain sits at V_D.
+     - make temperature; dac rows; dac_settle deck
 
 
 3. Runs

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# temperature.py   VTUNE temperature table from make temperature
+# temperature.py   Held generator code table from make temperature
 # ----------------------------------------------------------------------------
 
 import re
@@ -15,28 +15,77 @@ from meas import MeasurementError, record  # noqa: E402
 RUN = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "temperature"
 TABLE = ROOT / "doc" / "temperature_table.rst"
 
-TUNED = re.compile(r"^tuned (lo|hi) band at ([+-]\d+) C: vtune ([\d.]+) V$")
-HELD = re.compile(r"^held (lo|hi) band at ([+-]\d+) C, vtune ([\d.]+) V: step error ([\d.]+) deg, "
-                  r"amplitude imbalance ([\d.]+) dB, gain ([+-]?[\d.]+) dB$")
-FIGURE = re.compile(r"^(vtune_drift_mv_per_c|held_interval_c) = ([+-]?[\d.]+)$")
+# sub-runs of make temperature, in table order
+PARTS = ("corners", "crossings", "mismatch")
+CORNERS = ("tt", "slow_cold", "fast_hot", "fast_hot_low", "slow_fast_passives", "fast_slow_passives")
+BANDS = ("lo", "hi")
+TEMPS = (-40, 27, 85)
+BUDGET_DEG = 2.5
+
+NUMBER = r"[+-]?\d+\.\d+"
+TUNED = re.compile(rf"^tuned (lo|hi) band at ([+-]\d+) C: vtune ({NUMBER}) V, step error ({NUMBER}) deg$")
+CODE = re.compile(rf"^(lo|hi) band code (\d+): generator ({NUMBER}) V in the circuit at \+27 C, "
+                  rf"generator alone ({NUMBER}) V at code (\d+)$")
+HELD = re.compile(rf"^held (lo|hi) band at ([+-]\d+) C, code (\d+): vtune ({NUMBER}) V "
+                  rf"\(({NUMBER}) mV from tuned\), step error ({NUMBER}) deg, "
+                  rf"amplitude imbalance ({NUMBER}) dB, gain ({NUMBER}) dB$")
+INTERVAL = re.compile(rf"^(lo|hi) band: tuned drift ({NUMBER}) mV/C, held code within {NUMBER} deg "
+                      rf"for (at least )?({NUMBER}) C either side of 27 C$")
+FAILED = re.compile(r"^temperature failed: (.*)$")
 
 
+# ----------------------------------------------------------------------------
+# logs
+# ----------------------------------------------------------------------------
 def read(log):
-    if not log.exists():
+    """The results of one point, or the reason it gave none."""
+    if not log.is_file():
         raise MeasurementError(f"{log} is missing; run make temperature")
-    tuned, held, figures = {}, {}, {}
+    point = {"tuned": {}, "code": {}, "held": {}, "interval": {}}
     for line in log.read_text(errors="replace").splitlines():
+        if match := FAILED.match(line):
+            return {"failed": match[1]}
         if match := TUNED.match(line):
-            tuned[(match[1], int(match[2]))] = float(match[3])
+            point["tuned"][(match[1], int(match[2]))] = (float(match[3]), float(match[4]))
+        elif match := CODE.match(line):
+            point["code"][match[1]] = (int(match[2]), float(match[3]), int(match[5]))
         elif match := HELD.match(line):
-            held[(match[1], int(match[2]))] = tuple(float(match[i]) for i in range(3, 7))
-        elif match := FIGURE.match(line):
-            figures[match[1]] = float(match[2])
-    if not tuned or not held or len(figures) != 2:
-        raise MeasurementError(f"{log}: tuned, held or summary lines missing")
-    return tuned, held, figures
+            point["held"][(match[1], int(match[2]))] = tuple(float(match[i]) for i in range(4, 9))
+        elif match := INTERVAL.match(line):
+            point["interval"][match[1]] = (float(match[2]), float(match[4]), not match[3])
+    keys = [(band, temp) for band in BANDS for temp in TEMPS]
+    if (sorted(point["tuned"]) != sorted(keys) or sorted(point["held"]) != sorted(keys)
+            or sorted(point["code"]) != sorted(BANDS) or sorted(point["interval"]) != sorted(BANDS)):
+        raise MeasurementError(f"{log}: tuned, code, held or interval lines missing")
+    return point
 
 
+def points(run):
+    """{(part, point): results} over the sub-runs, and the netlist of the core."""
+    found, sources = {}, set()
+    for part in PARTS:
+        folder = run / part
+        logs = sorted((folder / "spec" / "temperature").glob("*/command.log"))
+        if not logs:
+            raise MeasurementError(f"{folder} holds no temperature run; run make temperature")
+        sources.add(record.core_netlist(folder / "netlists"))
+        for log in logs:
+            found[(part, log.parent.name)] = read(log)
+    if len(sources) != 1:
+        raise MeasurementError(f"{run}: the sub-runs simulated different netlists of the core: {sorted(sources)}")
+    return found, sources.pop()
+
+
+def order(key):
+    part, name = key
+    base, _, sample = name.partition("_sample_")
+    rank = CORNERS.index(base) if base in CORNERS else len(CORNERS)
+    return PARTS.index(part), rank, int(sample or 0), name
+
+
+# ----------------------------------------------------------------------------
+# table
+# ----------------------------------------------------------------------------
 def table(header, rows):
     widths = [max(len(row[i]) for row in rows + [header]) for i in range(len(header))]
     rule = "  ".join("=" * width for width in widths)
@@ -47,39 +96,83 @@ def table(header, rows):
     return [rule, line(header), rule] + [line(row) for row in rows] + [rule]
 
 
-def main():
-    log = RUN / "spec" / "temperature" / "tt" / "command.log"
-    tuned, held, figures = read(log)
-    source = record.core_netlist(RUN / "netlists")
-    temps = sorted({t for _, t in held})
-    tuned_temps = sorted({t for _, t in tuned})
+def label(name):
+    base, _, sample = name.partition("_sample_")
+    return f"{base} sample {sample}" if sample else name
 
-    text = [f".. Generated by doc/temperature.py from a make temperature run in "
-            f"{RUN.resolve().relative_to(ROOT) if RUN.resolve().is_relative_to(ROOT) else RUN}, {source}.",
+
+def main():
+    found, source = points(RUN)
+    where = RUN.resolve().relative_to(ROOT) if RUN.resolve().is_relative_to(ROOT) else RUN
+    typical = found.get(("corners", "tt"))
+    if typical is None or "failed" in typical:
+        raise MeasurementError(f"{where}: no result at tt")
+
+    text = [f".. Generated by doc/temperature.py from the make temperature run in {where}, {source}.",
             "",
-            "The tuned VTUNE of each band at tt, 1.2 V, from the trim search at each",
-            "temperature, is given below.",
+            "The generator code of each band is found at 27 C, where the generator's VTUNE",
+            "in the whole circuit lies nearest the tuned VTUNE, and is then held at -40 and",
+            "85 C. At tt, 1.2 V the tuned VTUNE, the held VTUNE and the AC figures of the",
+            "four static symbols are these. The step error is the adjacent-symbol phase step.",
             ""]
-    text += table(("Band",) + tuple(f"{t} C (V)" for t in tuned_temps),
-                  [(band,) + tuple(f"{tuned[(band, t)]:.4f}" for t in tuned_temps) for band in ("lo", "hi")])
-    text += ["",
-             "With VTUNE held at its 27 C value, the AC figures of the four static symbols",
-             "over temperature are these.",
-             ""]
     rows = []
-    for band in ("lo", "hi"):
-        for t in temps:
-            vtune, step, imbalance, gain = held[(band, t)]
-            rows.append((band, str(t), f"{vtune:.4f}", f"{step:.2f}", f"{imbalance:.2f}", f"{gain:.2f}"))
-    text += table(("Band", "Temperature (C)", "VTUNE (V)", "Step error (deg)",
-                   "Amplitude imbalance (dB)", "Gain (dB)"), rows)
+    for band in BANDS:
+        code = typical["code"][band][0]
+        for temp in TEMPS:
+            vtune, tuned_step = typical["tuned"][(band, temp)]
+            held, offset, step, imbalance, gain = typical["held"][(band, temp)]
+            rows.append((band, str(temp), str(code), f"{vtune:.4f}", f"{held:.4f}", f"{offset:+.2f}",
+                         f"{tuned_step:.2f}", f"{step:.2f}", f"{imbalance:.2f}", f"{gain:.2f}"))
+    text += table(("Band", "Temperature (C)", "Code", "Tuned VTUNE (V)", "Held VTUNE (V)",
+                   "Difference (mV)", "Tuned step (deg)", "Held step (deg)", "Imbalance (dB)",
+                   "Gain (dB)"), rows)
+
     text += ["",
-             f"The tuned VTUNE moves by {figures['vtune_drift_mv_per_c']:+.2f} mV/C (worse band), and a held",
-             f"VTUNE keeps the step error within 2.5 deg for {figures['held_interval_c']:.1f} C either side",
-             "of the temperature at which it was found.",
+             "At every corner, crossing and mismatch sample of the run, the held step error of",
+             "the worse band and the largest difference between the generator's VTUNE and the",
+             "tuned VTUNE are given below. The mismatch samples are drawn at tt with fixed seeds.",
              ""]
+    rows, failed, worst, shortest = [], [], (0.0, ""), None
+    for key in sorted(found, key=order):
+        point, name = found[key], label(key[1])
+        if "failed" in point:
+            failed.append(f"{name} ({point['failed']})")
+            rows.append((name, "", "") + ("no result",) + ("",) * 3)
+            continue
+        codes = [str(point["code"][band][0]) for band in BANDS]
+        steps = [max(point["held"][(band, temp)][2] for band in BANDS) for temp in TEMPS]
+        offset = max((point["held"][(band, temp)][1] for band in BANDS for temp in TEMPS), key=abs)
+        rows.append((name, *codes, *(f"{step:.2f}" for step in steps), f"{offset:+.2f}"))
+        if max(steps) > worst[0]:
+            worst = (max(steps), name)
+        for band in BANDS:
+            _, interval, bounded = point["interval"][band]
+            if bounded and (shortest is None or interval < shortest[0]):
+                shortest = (interval, name)
+    text += table(("Corner or sample", "Code lo", "Code hi", "-40 C (deg)", "27 C (deg)", "85 C (deg)",
+                   "Largest difference (mV)"), rows)
+
+    drift = max((typical["interval"][band][0] for band in BANDS), key=abs)
+    text += ["",
+             f"The tuned VTUNE moves by {drift:+.2f} mV/C at tt (worse band). The largest held step",
+             f"error of the run is {worst[0]:.2f} deg ({worst[1]}).",
+             ""]
+    if shortest is None:
+        text += ["Every point that gave a result keeps the step error within 2.5 deg from -40",
+                 "to 85 C with the code found at 27 C. Between the three temperatures the error",
+                 "is not simulated.",
+                 ""]
+    else:
+        text += [f"The held code keeps the step error within {BUDGET_DEG} deg for {shortest[0]:.1f} C "
+                 f"either side of 27 C at worst ({shortest[1]}), interpolated between the three "
+                 "temperatures.",
+                 ""]
+    if failed:
+        text += ["These points gave no result: " + ", ".join(failed) + ".", ""]
     TABLE.write_text("\n".join(text))
-    print(f"wrote {TABLE.relative_to(ROOT)} ({source})")
+    print(f"wrote {TABLE.relative_to(ROOT)} ({where}, {source})")
+    if failed:
+        raise MeasurementError("no result at " + ", ".join(failed))
 
 
 if __name__ == "__main__":

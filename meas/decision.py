@@ -96,3 +96,33 @@ def wrong_decisions(points):
     if counted == 0:
         raise MeasurementError("no decision away from the optimum")
     return wrong
+
+
+def line_at(xs, ys, at):
+    """Least-squares line through (xs, ys): its value at AT and its slope."""
+    xs = finite_array(xs, "xs", minimum=2)
+    ys = finite_array(ys, "ys", minimum=2)
+    if len(xs) != len(ys):
+        raise MeasurementError(f"{len(ys)} values for {len(xs)} points")
+    if np.ptp(xs) == 0:
+        raise MeasurementError("the points share one x, so they give no slope")
+    at = finite_number(at, "at")
+    slope, intercept = np.polyfit(xs, ys, 1)
+    return float(slope * at + intercept), float(slope)
+
+
+def comparator_flip(differences, decisions):
+    """Midpoint of the one step from 0 to 1 over rising forced differences."""
+    differences = finite_array(differences, "differences", minimum=2)
+    decisions = list(decisions)
+    if len(decisions) != len(differences):
+        raise MeasurementError(f"{len(decisions)} decisions for {len(differences)} differences")
+    if np.any(np.diff(differences) <= 0):
+        raise MeasurementError("differences must rise")
+    if any(cmp not in (0, 1) for cmp in decisions):
+        raise MeasurementError(f"decisions {decisions} are not all 0 or 1")
+    flips = [k for k in range(len(decisions) - 1) if decisions[k] != decisions[k + 1]]
+    if len(flips) != 1 or decisions[flips[0]] != 0:
+        raise MeasurementError(f"decisions {decisions} do not step once from 0 to 1")
+    k = flips[0]
+    return float(0.5 * (differences[k] + differences[k + 1]))

@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 
 from meas import MeasurementError
-from meas.decision import (logic_level, read_decision, sample_at, wrong_decisions,
-                           zero_crossing)
+from meas.decision import (comparator_flip, line_at, logic_level, read_decision, sample_at,
+                           wrong_decisions, zero_crossing)
 
 VDD    = 1.2
 STROBE = 100e-9
@@ -68,6 +68,18 @@ def test_wrong_decisions(points, wrong):
     assert wrong_decisions(points) == wrong
 
 
+def test_line_at_reads_the_fit():
+    value, slope = line_at([0.635, 0.636, 0.637], [1.0e-3, -1.4e-3, -3.8e-3], 0.6355)
+    assert slope == pytest.approx(-2.4, rel=1e-9)
+    assert value == pytest.approx(-0.2e-3, abs=1e-9)
+
+
+def test_comparator_flip_midpoint():
+    differences = [-2e-3, -1e-3, 0.0, 1e-3, 2e-3]
+    assert comparator_flip(differences, [0, 0, 0, 1, 1]) == pytest.approx(0.5e-3)
+    assert comparator_flip(differences, [0, 1, 1, 1, 1]) == pytest.approx(-1.5e-3)
+
+
 def test_logic_levels():
     assert logic_level(0.05, VDD) == 0
     assert logic_level(1.15, VDD) == 1
@@ -125,3 +137,20 @@ def test_decreasing_points_fail():
 def test_bad_decisions_fail(points):
     with pytest.raises(MeasurementError):
         wrong_decisions(points)
+
+
+@pytest.mark.parametrize("xs, ys", [([0.6, 0.6, 0.6], [1, 2, 3]), ([0.6], [1]), ([0.6, 0.7], [1])])
+def test_line_without_slope_fails(xs, ys):
+    with pytest.raises(MeasurementError):
+        line_at(xs, ys, 0.65)
+
+
+@pytest.mark.parametrize("decisions", [[0, 0, 0], [1, 1, 1], [1, 0, 0], [0, 1, 0], [0, 2, 1], [0, 1]])
+def test_comparator_without_one_flip_fails(decisions):
+    with pytest.raises(MeasurementError):
+        comparator_flip([-1e-3, 0.0, 1e-3], decisions)
+
+
+def test_comparator_falling_differences_fail():
+    with pytest.raises(MeasurementError):
+        comparator_flip([1e-3, 0.0, -1e-3], [0, 0, 1])

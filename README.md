@@ -18,16 +18,20 @@ follower.
 A calibration mode finds VTUNE on chip. With CAL high the gate drivers close
 two adjacent phases onto each SEL node, the detector caldet on the amplifier
 output compares the four calibration states, and a binary search steps the
-code of the VTUNE DAC tunedac. The search is not yet part of the symbol
-logic, so the CODE pins and the detector controls are driven from outside.
-With DACEN low the DAC is off and VTUNE is the trim pin of the
-specification.
+code of the VTUNE generator tunedac. The generator holds a replica of one
+network resistor at a resistance set by rppd and a current ratio that the
+code trims, so a code found at one temperature holds over temperature. The
+search is not yet part of the symbol logic, so the CODE pins and the
+detector controls are driven from outside. With DACEN low the generator is
+off and VTUNE is the trim pin of the specification.
 
 ```
         IREF --> bias: replica diodes and mirrors, rppd feeds to every current-setting gate
-                                                        BAND
-                CODE, DACEN --> tunedac --> VTUNE        |
-                                              |          |
+
+  CODE, DACEN --> tunedac (replica loop) --+-- 19k -- VTUNE pin
+                                           |
+                                           VTN (network gates)  BAND
+                                           |                     |
 RFIN -||- CG-CS balun -||- SF -||- RC polyphase network --> PH0..PH270 --> 8-NMOS selector --> SELP/SELN
                       -||- SF -||-  (NMOS R, cap_cmim C + bank)                  ^
                                                  I, Q, CAL --> gatedrv (decode) --+
@@ -270,11 +274,11 @@ symbol logic `gleqa_ctrl` are in the datasheet, section 2.2.
 | RFOUT | output | modulated carrier into 50 ohm, DC-blocked on chip |
 | I, Q | input | data bits, CMOS levels, one symbol each 35.7 ns at 28 Msym/s |
 | BAND | input | 0 selects 1.70 GHz to 1.76 GHz, 1 selects 2.40 GHz to 2.48 GHz |
-| VTUNE | input or monitor | with DACEN = 0 the trim pin, 0 to VDD, gates of the network resistors only; with DACEN = 1 driven by the DAC, a monitor |
+| VTUNE | input or monitor | with DACEN = 0 the trim pin, 0 to VDD, reaching the gates of the network resistors through 19 kohm; with DACEN = 1 driven by the generator, a monitor through the same 19 kohm |
 | IREF | input | 50 uA sunk by the bias block, from a source on VDD |
 | CAL | input | 1 selects the calibration states, 0 the symbols |
-| DACEN | input | strap: 1, the DAC drives VTUNE; 0, the DAC is off |
-| CODE0 to CODE9 | input | DAC code, CODE9 the most significant bit |
+| DACEN | input | strap: 1, the generator drives VTUNE; 0, the generator is off |
+| CODE0 to CODE9 | input | generator code, CODE9 the most significant bit; a higher code gives a lower network resistance and a higher VTUNE |
 | DSIGN | input | 1 in the A and C states, 0 in the B and D states |
 | DRESET | input | 1 shorts the detector's integrators before a decision |
 | DSTROBE | input | a rising edge latches the decision onto CMP |
@@ -303,7 +307,7 @@ With CAL high, each (I, Q) closes two adjacent phases onto each SEL node.
 
 | Path | Contents |
 |---|---|
-| spice/ | one subcircuit a block (caldet, the detector, and tunedac, the VTUNE DAC, among them), the core cell, and the top cell gleqa |
+| spice/ | one subcircuit a block (caldet, the detector, and tunedac, the VTUNE generator, among them), the core cell, and the top cell gleqa |
 | rtl/ | the symbol logic gleqa_ctrl, and in rtl/tb/ its self-checking bench and reset test |
 | model/ | the real-number model gleqa_model and its harness |
 | layout/ | the layout script of the core and the generator of its picture |
