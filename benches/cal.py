@@ -33,9 +33,10 @@ ROUNDS = 4
 PERIODS_PER_STATE = 1
 
 # rounds rule: the difference at 2 LSB over the worst decision offset of the
-# fixed-seed mismatch run (make cal) at ROUNDS
+# fixed-seed mismatch run (make cal) at ROUNDS, which was sample 4, with its
+# comparator at -35 mV and its integrators at 1.07 V common mode
 RULE_RATIO = 5
-MISMATCH_OFFSET = float("nan")
+MISMATCH_OFFSET = 22.14e-3
 
 # The strobe rises 1 ns into the state after the last D, the first of a next
 # round. DSIGN has risen there, both chopper phases stay open for the 7 ns

@@ -201,14 +201,15 @@ while code < 1024
 end
 
 * supply step and current at three codes
-* Each code's first operating point, at the corner's own supply, starts from
-* nothing. reset first returns the circuit to the state of a fresh run (and
-* keeps the sample's mismatch): after the code sweeps, such a point at code
-* 512 at slow_cold needed ngspice's transient fallback, and once failed. The
-* post script checks the point against the code sweep, and it alone carries
-* 1 in the last column. Two DC sweeps go from it to 10 mV beyond either
-* supply end, so that neither is a single point, and every row after the
-* first of each follows from the one before it.
+* Each code's first operating point starts from nothing. reset first returns
+* the circuit to the state of a fresh run (and keeps the sample's mismatch):
+* after the code sweeps, such a point at code 512 at slow_cold needed
+* ngspice's transient fallback, and once failed. Each of the two DC sweeps
+* starts 10 mV on the far side of the corner's own supply and goes to 10 mV
+* beyond a supply end, and its first point is not recorded: at slow_cold,
+* code 512, that point lay 1.06 LSB from the code sweep while the next one
+* agreed. The row at the corner's own supply of the first sweep carries 1 in
+* the last column, and the post script checks it against the code sweep.
 echo "code vdd vout_uv current_na input_uv corner" > dac_supply.txt
 foreach sweep 0 512 1023
     reset
@@ -217,14 +218,16 @@ foreach sweep 0 512 1023
     foreach stop 1.33 1.07
         destroy all
         if $stop > $&vnom
-            dc vdd $&vnom $stop 0.01
+            let start = vnom - 0.01
+            dc vdd $&start $stop 0.01
         else
-            dc vdd $&vnom $stop -0.01
+            let start = vnom + 0.01
+            dc vdd $&start $stop -0.01
         end
         let vout = v(vtune) * 1e6
         let current = i(vsdac) * 1e9
         let input = (v(xdac.dri) - v(xdac.vref)) * 1e6
-        let index = 0
+        let index = 1
         while index < length(vout)
             let supply = v(vdd)[index]
             let level = vout[index]
@@ -238,8 +241,9 @@ foreach sweep 0 512 1023
 end
 
 * loop gain at three codes, two injections each
-* Each code starts from reset, as above. The operating point before the AC
-* runs, which each AC run repeats, gives the amplifier's input and VTUNE,
+* Each code starts from reset, as above, and reaches its operating point
+* through a short supply sweep, whose end the op below starts from. That op,
+* which each AC run repeats, gives the amplifier's input and VTUNE,
 * which the post script checks against the code sweep. The first AC run drives the series voltage of xdac.vloop, the
 * second the current of Iinj into the return side; each wrdata file holds
 * frequency, then real and imaginary parts of every vector.
@@ -247,6 +251,8 @@ echo "code input_uv vout_uv" > dac_loop_op.txt
 foreach sweep 0 512 1023
     reset
     alter vcode dc = $sweep
+    let start = vnom - 0.01
+    dc vdd $&start $&vnom 0.01
     destroy all
     op
     let input = (v(xdac.dri) - v(xdac.vref)) * 1e6

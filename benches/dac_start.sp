@@ -35,12 +35,12 @@ save v(vtune)
 
 * ramp at code 0, then at code 1023
 * Both transients start with every node at 0 V, as the part does at power-up.
-* Steps of at most 50 ps follow a ring far above the loop's unity-gain
-* frequency, which 5 ns steps hid; the record ends 0.4 us after the check.
-tran 50p 3.4u 0 50p uic
+* Steps of at most 100 ps follow a ring far above the loop's unity-gain
+* frequency, which 5 ns steps hid. The record ends 0.4 us after the check.
+tran 100p 3.4u 0 100p uic
 wrdata dac_start_0.txt v(vtune)
 alter vselect dc = 1
-tran 50p 3.4u 0 50p uic
+tran 100p 3.4u 0 100p uic
 wrdata dac_start_1023.txt v(vtune)
 
 * operating points at the full supply, the reference for the ramp

@@ -42,8 +42,10 @@ and also holds a PRBS-9 generator and a square-wave test mode.
 A calibration mode lets a search find VTUNE on the part (section 9). With CAL
 high the gate drivers close two adjacent phases onto each SEL node, the
 detector ``caldet`` on the amplifier output compares the four calibration
-states, and the VTUNE DAC ``tunedac`` sets VTUNE from a 10-bit code while
-DACEN is high.
+states, and the VTUNE generator ``tunedac`` sets VTUNE from a 10-bit code
+while DACEN is high. The generator holds a replica of one network resistor
+at a resistance set by rppd and a current ratio, so a code found at one
+temperature holds over temperature.
 
 The polyphase network, the selector and the phase wires between them form the
 drawn cell ``core`` (section 8). The bias, balun, gatedrv, diffamp and outdrv
@@ -69,12 +71,13 @@ RFIN       input      carrier, matched to 50 ohm, DC-blocked on chip
 RFOUT      output     modulated carrier into 50 ohm, DC-blocked on chip
 I, Q       input      symbol bits, CMOS levels, one symbol each 35.7 ns
 BAND       input      0 selects 1.70 GHz to 1.76 GHz, 1 selects 2.40 GHz to 2.48 GHz
-VTUNE      input      trim voltage, 0 to VDD, gates of the network resistors only;
-                      a monitor of the DAC output while DACEN is high
+VTUNE      input      trim voltage, 0 to VDD, reaching the gates of the network
+                      resistors through 19 kohm; a monitor of the generator's
+                      output through the same resistor while DACEN is high
 IREF       input      50 uA sunk by the bias block, from a source on VDD
 CAL        input      1 selects the calibration states (section 9.1), 0 the symbols
-DACEN      input      strap: 1, the DAC drives VTUNE; 0, the DAC is off
-CODE0..9   input      DAC code, CODE9 the most significant bit
+DACEN      input      strap: 1, the generator drives VTUNE; 0, it is off
+CODE0..9   input      generator code, CODE9 the most significant bit
 DSIGN      input      1 in the A and C states, 0 in the B and D states
 DRESET     input      1 shorts the detector's integrators before a decision
 DSTROBE    input      a rising edge latches the decision onto CMP

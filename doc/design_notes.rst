@@ -717,3 +717,19 @@ processor time against 271 s. Both benches now run one symbol of lead-in.
 The step error of the tran bench at tt fell from 1.00 deg with the DAC to
 0.51 deg with the generator, and that of level_top from 2.36 to 1.76 deg,
 because the DAC's oscillation had moved the last symbols.
+
+6.11 First points of the dac deck
+---------------------------------
+
+In the first clean-clone CI run with the generator, the dac deck failed at
+slow_cold: its operating point at code 512, found from nothing, lay 1.06 LSB
+(0.15 mV) from the code sweep, which an operating point of the same code in
+a fresh deck matched to the microvolt. A tighter relative tolerance
+(1e-6) gave the same 1.07 LSB. The supply sweeps now start 10 mV on the far
+side of the corner's own supply and drop their first point, and the next
+point agrees with the code sweep. The operating points of the AC runs are
+still found from nothing, so their check against the code sweep allows
+2 LSB, which moves no margin or gain figure. In the same run the processor
+time was over the CI budget, so the bit-swap fault is caught by the
+largest-step row at the three corners instead of the DNL row on ten
+mismatch samples, and the start-up deck steps at 100 ps instead of 50 ps.

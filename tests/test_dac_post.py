@@ -461,7 +461,7 @@ def test_main_fails_on_an_operating_point_away_from_the_sweep(tmp_path, monkeypa
     _, vout = ramp()
     synthetic_run(tmp_path, vout)
     (tmp_path / "dac_loop_op.txt").write_text(
-        f"code input_uv vout_uv\n0 -450 {vout[0] * 1e6:.0f}\n512 -440 {vout[512] * 1e6 - 20:.0f}\n"
+        f"code input_uv vout_uv\n0 -450 {vout[0] * 1e6:.0f}\n512 -440 {(vout[512] - 3 * (vout[1] - vout[0])) * 1e6:.0f}\n"
         f"1023 -430 {vout[1023] * 1e6:.0f}\n")
     with pytest.raises(MeasurementError, match="code 512 is"):
         figures(tmp_path, monkeypatch)
