@@ -733,3 +733,14 @@ still found from nothing, so their check against the code sweep allows
 time was over the CI budget, so the bit-swap fault is caught by the
 largest-step row at the three corners instead of the DNL row on ten
 mismatch samples, and the start-up deck steps at 100 ps instead of 50 ps.
+
+6.12 Notes on stderr inside printed results
+-------------------------------------------
+
+The first ``make temperature`` run failed on mismatch sample 2: a line that
+the deck echoed with a generator code and its VTUNE was split in two by
+ngspice's note on gmin stepping, which went to the same log from stderr, so
+the bench found no result for that code and stopped, as it must. The
+benches' ngspice runs now write stderr to a file of its own (NAME.err),
+which is still searched for errors, and the mismatch part of the run was
+repeated.

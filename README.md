@@ -98,21 +98,17 @@ Both stretch rows are met. The logic and flow rows have no corner of their
 own. The logic bench runs in Icarus Verilog, and the flow times the routed
 logic at its slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners.
 
-The detector's decisions miss their row at every corner in that run: at the
-optimum's code and three codes either side the integrators hold +47 to
-+72 mV, so all three decide that VTUNE is too low. The cause is the DAC, not
-the detector. The regulated cascode of the DAC's reference oscillates near
-42 MHz, and its rectified swing pulls VTUNE about 20 mV below its code's value
-within some hundreds of nanoseconds. With VTUNE held by a source at the same
-three voltages the detector decides right at all three at tt
-(doc/design_notes.rst, note 5.14, and design review R34). `make cal`, run in
-part on 2026-12-23 (tt at -40 and 85 C, and both bands at -30, -20 and
--12 dBm at tt; the mismatch samples were not run), shows the same: 8 wrong of
-16 outer decisions, all saying VTUNE is too low (datasheet, section 9.2). The
-row stands in signoff/pending with this finding and both attempts made on the
-detector. The DAC meets every row of its own at every corner, but none of
-those rows can see the oscillation, and the DAC is to be replaced by the
-replica-referred VTUNE generator.
+The detector's decisions miss their row at one outer code at every corner.
+The VTUNE generator holds VTUNE through each decision (the same deck with
+VTUNE from a source gives the same integrator values), so the DAC's
+oscillation, the cause before, is gone. What is left is the detector's own
+null, which moves with the corner by more than three of the generator's
+finer LSB (0.1 deg): in design runs it lay 4.6 LSB below the trim optimum at
+tt, 41.5 LSB above it at slow_cold and 21.7 LSB below it at fast_hot
+(datasheet, section 9.2). The row stands in signoff/pending with three
+attempts, and so does the generator's start-up row at fast_hot, code 1023,
+where VTUNE (1.05 V, far above the codes used there) is 3.6 LSB from its
+value 2 us after the supply ramp.
 
 The mismatch run of 30 fixed-seed samples at tt, each tuned by its own
 search, gives a worst symbol phase error of 0.84 deg (sample 16) against the
@@ -128,13 +124,14 @@ fast_hot, 0.01 dB, is below the plan's budget of +3 dB but far above the
 specification's -10 dB; the long resistor channels cost about 2 dB (note
 1.7) and the detector's input about 0.2 dB.
 
-The tuned VTUNE follows temperature at +1.51 mV/C and not supply, so the part
-needs the on-chip search, repeated after a temperature change of 5 C. With
-VTUNE held at its 27 C value the step error is 17.8 deg at -40 C and
-14.3 deg at 85 C (`make temperature`, 2026-12-23, extracted core,
-doc/temperature_table.rst). The untuned row above uses 0.64 V at each locked
-corner, and is small there only because process and temperature move VTUNE
-in opposite directions at slow_cold and fast_hot.
+The tuned VTUNE follows temperature at about +1.5 mV/C, and the VTUNE
+generator follows it with a held code. With the code found at 27 C the step
+error stays at most 1.72 deg from -40 C to 85 C at every process corner,
+three crossings and ten mismatch samples (`make temperature`, 2026-12-24,
+extracted core, doc/temperature_table.rst), where a held VTUNE gave 17.8 deg
+at -40 C. The untuned row above uses 0.64 V at each locked corner, and is
+small there only because process and temperature move VTUNE in opposite
+directions at slow_cold and fast_hot.
 
 At the corner crossings outside the locked corners (ss and ff at 85 C and
 1.08 V with their own passives, ss with bcs and ff with wcs passives, each at
@@ -145,8 +142,9 @@ ff, 85 C, 1.08 V (doc/trim_table.rst). `make crossings` as a whole was last
 run before the calibration hardware and the balun change; its output P1dB of
 -5.9 and -6.2 dBm at 2.44 GHz at the two hot, low-supply crossings belongs to
 that earlier circuit and to the gear steps that read the P1dB 0.9 dB high
-(doc/design_notes.rst, note 2.7). The dac deck ran at three crossings during design
-(datasheet, section 9.3).
+(doc/design_notes.rst, note 2.7). The generator's loop gain, gain and supply step ran at five crossings in
+development decks during design (design notes, note 6.4); the dac deck was
+not run at the crossings.
 
 The core alone (`signoff run signoff/core.toml`, driven through the source
 impedance of the balun followers and loaded by the SEL followers) has a
