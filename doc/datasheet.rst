@@ -177,12 +177,13 @@ fast_cold             ff       bcs         1.32     -40     make level
 
 The table gives the figures printed by ``signoff run signoff/gleqa.toml``
 in the CI run of ``.ci/run`` on a clean clone on 2026-12-24 (started at
-04:02 UTC), all from the extracted core. Phase figures are taken after the
+09:41 UTC), all from the extracted core. Phase figures are taken after the
 VTUNE search of each band and are the worst of the three frequencies of each
 band and of both bands. The limits are the specification's, except the
 -12 dBm row, which is the project's own row on the carrier range. A blank
-cell was not run. The detector is off in every row, and the DAC drives
-VTUNE at the code nearest the trim optimum in the power and transient rows.
+cell was not run. The detector is off in every row, and the VTUNE generator
+drives VTUNE at the code nearest the trim optimum in the power and transient
+rows.
 
 =============================================  ============  ============  ============  ============  =========
 Parameter                                      Limit         tt            slow_cold     fast_hot      Bench
@@ -196,24 +197,22 @@ AC carrier rejection, square-wave (dB)         printed       43.4          43.4 
 Output P1dB at 1.73 GHz (dBm)                  at least -8   -3.50         -4.37         -2.37         p1db
 Output P1dB at 2.44 GHz (dBm)                  at least -8   -4.30         -5.36         -3.34         p1db
 S11 over both bands (dB)                       at most -7    -11.5         -11.3         -11.5         s11
-Power, worse band, DAC on (mW)                 at most 40    36.5                                      power
-Transient step error at -20 dBm (deg)          at most 5     1.00          0.62          0.66          tran
+Power, worse band, generator on (mW)           at most 40    36.5                                      power
+Transient step error at -20 dBm (deg)          at most 5     0.49          0.66          0.66          tran
 Transient amplitude spread at -20 dBm (dB)     printed       0.28          0.39          0.26          tran
-Transient step error at -12 dBm (deg)          at most 5     2.36          2.23          1.48          level_top
+Transient step error at -12 dBm (deg)          at most 5     1.74          2.53          1.80          level_top
 =============================================  ============  ============  ============  ============  =========
 
-The power bench gives 36.5 mW in both bands at tt with the DAC on at code
-644. The transient rows come from the symbols 0, 90, 180, 270 and 0 at
+The power bench gives 36.5 mW in both bands at tt with the generator on at
+code 457. The transient rows come from the symbols 0, 90, 180, 270 and 0 at
 28 Msym/s at band centre. In this run ``gleqa_ctrl`` drove the I and Q pins
 of the tran bench through ngspice's d_cosim bridge in Icarus Verilog, with
 reset from t = 0 and data changing half a clock away from the sampling edge.
 The level_top bench drives the pins from plain sources with the same edges.
 Each phase is taken against the incident carrier and checked against the
 symbol expected in its window. The -12 dBm row runs the same sequence at the
-low and high edge of each band. Both transient rows are larger at tt than in
-runs with VTUNE from an ideal source during design (0.55 and 1.73 deg). The
-DAC's reference oscillates near 42 MHz and moves VTUNE while the sequence
-runs (design notes, note 5.14). The transients integrate by the
+low and high edge of each band. With the oscillating DAC these rows were
+1.00 and 2.36 deg at tt (design notes, note 6.10). The transients integrate by the
 trapezoidal rule at 1/25 of a carrier cycle, and the P1dB rows at 1/20
 (design notes, notes 2.6 and 2.7). The AC carrier
 rejection is 20 log10 of the ratio of symbols 90 and 270 taken apart to taken
@@ -610,7 +609,24 @@ replica. The table gives the generator's figures at the locked corners from
 the run of section 4.1 (schematic of the generator and the bias block). The
 DNL row takes the worst of ten fixed-seed mismatch samples at tt.
 
-@@DACTABLE@@
+=================================================  ============  ========  =========  ========
+Figure                                             Limit         tt        slow_cold  fast_hot
+=================================================  ============  ========  =========  ========
+Code 0 / code 1023 (V)                             printed       0.531     0.520      0.586
+                                                                 / 0.789   / 0.668    / 1.045
+Mean step (mV)                                     at most 1     0.252     0.145      0.448
+Largest step (mV)                                  at most 1     0.273     0.151      0.640
+DNL, most negative (LSB)                           above -1      -0.046    -0.019     -0.162
+DNL, worst of ten mismatch samples (LSB)           above -1      -0.511
+Change at code 512, VDD 1.08 to 1.32 V (LSB)       at most 1     0.06      0.03       0.67
+Loop phase margin, worst of codes 0, 512, 1023     at least 60   71.4      63.8       77.4
+(deg)
+Amplifier DC gain, worst code (dB)                 at least 60   73.6      74.4       68.4
+Kick, 10 uA for 1 ns, shift after 2 us (LSB)       at most 1     0.0000    0.0000     0.0001
+Error 2 us after a supply ramp (LSB)               at most 1     0.64      0.53       3.59
+Power (mW)                                         printed       0.208     0.176      0.243
+Leakage into the pin, DACEN low (nA)               printed       11.9      0.09       300
+=================================================  ============  ========  =========  ========
 
 The transfer bends, because VTUNE grows with the replica's overdrive and the
 overdrive with the current, so the INL against an end-point line is large

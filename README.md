@@ -52,12 +52,12 @@ diffamp, outdrv, caldet, tunedac). The model figures come from the
 real-number model, whose parameters the model bench takes from those same
 netlists at each corner. Every figure was printed by `signoff run
 signoff/gleqa.toml` in the CI run of `.ci/run` on a clean clone of this
-tree with an empty HOME on 2026-12-24 (started 04:02 UTC). The limits are
+tree with an empty HOME on 2026-12-24 (started 09:41 UTC). The limits are
 the specification's, except the rows marked as the project's own. The
 detector is off (CAL low) in every row but the decisions. The tran,
-level_top and power rows run with the DAC driving VTUNE at the code nearest
-their own trim optimum, and the other rows drive VTUNE from the bench with
-the DAC off.
+level_top and power rows run with the VTUNE generator driving VTUNE at the
+code nearest their own trim optimum, and the other rows drive VTUNE from the
+bench with the generator off.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -70,22 +70,25 @@ the DAC off.
 | AC carrier rejection, symbols 90 and 270, square-wave meaning (dB) | printed | 43.4 | 43.4 | 43.5 | trim | extracted core |
 | Output P1dB at 1.73 GHz / 2.44 GHz (dBm) | at least -8 | -3.50 / -4.30 | -4.37 / -5.36 | -2.37 / -3.34 | p1db | extracted core |
 | S11 over both bands (dB) | at most -7 | -11.5 | -11.3 | -11.5 | s11 | extracted core |
-| Power, worst band, DAC on (mW) | at most 40 | 36.5 | | | power | extracted core |
-| Four-symbol transient at -20 dBm, DAC on, worst step error (deg) | at most 5 | 1.00 | 0.62 | 0.66 | tran | extracted core |
+| Power, worst band, generator on (mW) | at most 40 | 36.5 | | | power | extracted core |
+| Four-symbol transient at -20 dBm, generator on, worst step error (deg) | at most 5 | 0.49 | 0.66 | 0.66 | tran | extracted core |
 | Four-symbol transient at -20 dBm, amplitude spread (dB) | printed | 0.28 | 0.39 | 0.26 | tran | extracted core |
-| Four-symbol transient at -12 dBm, band edges, DAC on, worst step error (deg) | at most 5 (project row) | 2.36 | 2.23 | 1.48 | level_top | extracted core |
+| Four-symbol transient at -12 dBm, band edges, generator on, worst step error (deg) | at most 5 (project row) | 1.74 | 2.53 | 1.80 | level_top | extracted core |
 | Model against transistors, symbol phase error (deg) | at most 1.5 | 0.23 | 0.29 | 0.20 | model | model and extracted core |
 | Model phase step error, tran sequence at -20 and -12 dBm (deg) | at most 5 (project row) | 0.47 | 1.09 | 0.29 | model | model |
 | Model gain, tran sequence at -20 and -12 dBm (dB) | at least -10 (project row, fast_hot) | 2.62 | 4.85 | 0.10 | model | model |
 | EVM, PRBS-9 at 56 Mb/s, worse of -20 and -12 dBm (%) | at most 5 (stretch) | 1.18 | 1.94 | 1.33 | model | model |
 | Carrier rejection, square-wave data (dB) | at least 40 (stretch) | 41.4 | 43.1 | 43.0 | model | model |
-| Wrong detector decisions, optimum code and 3 LSB either side | at most 0 (project row) | 1 | 1 | 1 | cal | extracted core |
+| Wrong detector decisions, optimum code and 3 LSB either side (pending) | at most 0 (project row) | 1 | 1 | 1 | cal | extracted core |
 | Null of the four states against the trim optimum, bare / weighted (deg) | printed | 1.60 / 0.32 | 1.73 / 0.41 | 1.51 / 0.32 | cal | extracted core |
-| DAC step (mV) | at most 1 (project row) | 0.395 | 0.398 | 0.375 | dac | schematic |
-| DAC DNL, most negative (LSB) | above -1 (project row) | -0.002 | -0.003 | -0.014 | dac | schematic |
-| DAC output change, VDD 1.08 V to 1.32 V (LSB) | at most 1 (project row) | 0.25 | 0.52 | 0.35 | dac | schematic |
-| DAC buffer phase margin (deg) | at least 60 (project row) | 72.1 | 75.6 | 68.7 | dac | schematic |
-| DAC error after a 1 us supply ramp (LSB) | at most 1 (project row) | 0.01 | 0.01 | 0.04 | dac_start | schematic |
+| Generator mean step / largest step (mV) | largest at most 1 (project row) | 0.252 / 0.273 | 0.145 / 0.151 | 0.448 / 0.640 | dac | schematic |
+| Generator DNL, worst of ten mismatch samples at tt (LSB) | above -1 (project row) | -0.51 | | | dac | schematic |
+| Generator output change, VDD 1.08 V to 1.32 V, code 512 (LSB) | at most 1 (project row) | 0.06 | 0.03 | 0.67 | dac | schematic |
+| Generator loop phase margin, worst of three codes (deg) | at least 60 (project row) | 71.4 | 63.8 | 77.4 | dac | schematic |
+| Generator amplifier DC gain (dB) | at least 60 (project row) | 73.6 | 74.4 | 68.4 | dac | schematic |
+| Generator kick, shift 2 us after 10 uA for 1 ns (LSB) | at most 1 (project row) | 0.0000 | 0.0000 | 0.0001 | dac_kick | schematic |
+| Generator error 2 us after a 1 us supply ramp (LSB) | at most 1 (project row) | 0.64 | 0.53 | 3.59 (pending) | dac_start | schematic |
+| Held-code step error at -40 / 85 C, code found at 27 C (deg) | at most 2.5 (project row, tt) | 1.54 | | | temperature | extracted core |
 | Logic bench, failed checks / symbols checked | 0 / at least 511 | 0 / 671 | | | logic | Icarus |
 | Unknown output bits after reset | 0 | 0 | | | logic | Icarus |
 | Worst setup / hold slack, slow and fast, 5% derate (ns) | at least 0 | 27.63 / 0.18 | | | flow | routed logic |
@@ -325,18 +328,19 @@ Python module are present, installs NumPy and pytest, and runs `make test`,
 which draws the core before sign-off. It then prints the processor time of
 the tests, which the shell sums over every process that they ran. Its last
 full run, on a clean clone with an empty HOME on 8 cores on 2026-12-24
-(started 04:02 UTC), passed in 19 min 56 s and used 139.1 core-minutes
-(user 135 min 41 s, system 3 min 27 s). In it `signoff run
-signoff/gleqa.toml` took 958 s for its rows and 192 s for its three planted
-faults. It ended with SIGNOFF PASS for `signoff/core.toml` and
-`signoff/crossings.toml`, and SIGNOFF OPEN for `signoff/gleqa.toml`, with its
-one failing row on the pending list. A second clean-clone run, on the tree
-with these documents and the untuned line that trim now prints for
-doc/plots.py (started 04:38 UTC), passed in 20 min 26 s with 140.8
-core-minutes and printed the same row figures. The run before this release
-took 38 min 9 s, and the design review measured 248 core-minutes for it. On
-two cores about 140 core-minutes would take about 70 minutes, which was not
-run.
+(started 09:41 UTC, commit with the VTUNE generator), passed (exit 0) in
+32 min 53 s and used 185.8 core-minutes (user 181 min 50 s, system
+3 min 57 s). That is over the 30 minutes and 160 core-minutes that CI must
+keep, and the overrun stands in signoff/pending. The new generator rows
+added about 45 core-minutes: the dac deck on ten mismatch samples for the
+DNL row, the start-up and kick transients at fine steps, and the two
+generator faults. It ended with SIGNOFF PASS for `signoff/core.toml` and
+`signoff/crossings.toml`, and SIGNOFF OPEN for `signoff/gleqa.toml`, whose
+failing rows (the decisions and the generator's start-up at fast_hot) are on
+the pending list; all four planted faults of gleqa were caught. The run
+before it, on the tree before the fixes of design note 6.11, took 36 min
+31 s and failed on the dac deck at slow_cold. The table below still gives the
+processor time of the CI run of 04:02 UTC before the generator.
 
 The table gives the core-minutes of every bench run of that CI run by
 corner, largest first. It is printed by doc/cputime.py from the run's
