@@ -8,19 +8,22 @@
 .param tstep  = {cycles/fcar}
 .param tlead  = 50n
 .param steps  = 28
+.param symbol = 0
+.param vtune_low  = 0.64
+.param vtune_high = 0.64
 
 * supply and reference
 Vdd    vdd   0     {vdd}
 Iref   vdd   iref  50u
 
-* pins, symbol 0, band from the carrier
-* VTUNE stays at the tt trim of the extracted core (0.64 V) because
-* compression hardly depends on it.
-Vtune  vtune 0     0.64
+* pins, band from the carrier
+* VTUNE defaults to the tt trim of the extracted core (0.64 V). A corner far
+* from it, such as ss at 85 C and 1.08 V, sets its own band trims.
+Vtune  vtune 0     {fcar > 2e9 ? vtune_high : vtune_low}
 Vband  blev  0     {fcar > 2e9 ? vdd : 0}
 Rband  blev  band  100
-Vi     ilev  0     {vdd}
-Vq     qlev  0     0
+Vi     ilev  0     {(symbol == 0 || symbol == 90) ? vdd : 0}
+Vq     qlev  0     {(symbol == 90 || symbol == 180) ? vdd : 0}
 Ri     ilev  i     100
 Rq     qlev  q     100
 
