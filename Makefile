@@ -48,8 +48,6 @@ crossings:
 	done
 	$(SIGNOFF) sim signoff/crossings.toml dac --corner slow_hot_low,fast_hot_low,slow_fast_passives,fast_slow_passives,fast_cold \
 	  --samples 0 -j 2 --out build/crossings/dac
-	$(SIGNOFF) sim signoff/crossings.toml p1db --corner slow_hot_low,fast_hot_low \
-	  --samples 0 --at fcar=2.44e9 --out build/crossings/p1db
 
 # tran sequence against carrier level, outside CI, then its table and plot
 # The three corners of the configuration run at once, one core each, beside

@@ -126,6 +126,32 @@ channel costs gain. The worst-band gain of the trim bench on the extracted
 core is 2.5 dB at tt and 0.2 dB at fast_hot, against 4.6 dB and 2.6 dB for
 the landed circuit on its schematic.
 
+1.8 Pair headroom at low supply
+------------------------------
+
+At ss and ff, 85 C, 1.08 V, the output P1dB at 2.44 GHz was -8.07 and
+-7.97 dBm with symbol 90 (p1db runs of signoff/crossings.toml, extracted
+core), against -8 dBm. Both pair devices sat at the edge of saturation, 4 and
+13 mV above Vdsat on small signal, because the 0.5 V drop of the 167 ohm loads
+and the tail at 0.33 V left them 0.24 V of VDS. At the compression point
+their drains swung about 0.1 V below Vdsat, and the pair took 0.58 dB of the
+1 dB gain drop. A development run of the same deck with the loads lifted
+0.12 V above VDD moved the output P1dB to -6.0 dBm, so the cause is headroom
+and not the current steering of the tail.
+
+Only drainn drives the gain stage, so the fix lowers the drainp load alone,
+from 167 ohm to 100 ohm. XMpp then keeps 0.19 V above Vdsat on small signal
+and stays saturated through compression, so it no longer bends the current
+that the tail steers into XMpn. The gain at 2.44 GHz rose by 1.25 dB at ss,
+85 C, 1.08 V and by 0.8 dB at tt, and the output P1dB at the two crossings is
+now -5.9 dBm or more at both carriers and symbols. A reference run at
+ss, 85 C, 1.08 V, 2.44 GHz, symbol 90, with 20 ns steps and trapezoidal steps
+at 1/50 of a cycle gave -5.95 dBm against the bench's -5.88 dBm. In the same
+development runs, a pair 1.5 and 2 times wider at the same current lost
+0.3 and 0.9 dB of gain to the drain capacitance and gained only 11 mV of
+headroom, because the tail rose with the lower overdrive. Both loads at
+140 ohm gave -6.6 dBm.
+
 2. Benches and measurement
 ==========================
 

@@ -16,7 +16,8 @@ circuit and of the changed plan added R14 to R25, and R26 reviews a change
 made during design. A review of the drawn core and the model, and of the
 plan for the on-chip VTUNE search, added R27 to R33, and a review of the
 calibration hardware added R34 to R37, and a review of the VTUNE generator
-plan added R38 to R42. Every finding below was fixed in the plan or in the
+plan added R38 to R42. R43 comes from a run at the hot, low-supply
+crossings. Every finding below was fixed in the plan or in the
 circuit without easing any requirement, except R27 and R29, which section 4
 lists as open. The last column
 names the bench or run that covers the finding, and section 3 states which of
@@ -427,6 +428,12 @@ The table lists each failing case, its severity and its fix.
        kick are taken at both code ends and mid-range; every unit source's
        drain sits at V_D.
      - make temperature; dac rows; dac_settle deck
+   * - R43
+     - At 1.08 V and 85 C the pair has no VDS margin, so P1dB falls below
+       -8 dBm at 2.44 GHz.
+     - minor
+     - The unused drainp load is 100 ohm.
+     - p1db_hot_low row, both symbols and carriers
 
 
 3. Runs

@@ -35,7 +35,10 @@ XMpn    drainn    pairn  tail VSS     sg13_lv_nmos w=128u l=0.13u ng=16 ; 23 uA/
 XMtail  tail      nbl    VSS  VSS     sg13_lv_nmos w=240u l=0.3u ng=120 ; 120 NB units, 6 mA
 
 * loads
-XRlp    VDD       drainp VSS  rppd    w=8u    l=5.1u                ; 167 ohm, 0.5 V drop at 3 mA
+* Only drainn drives the gain stage. The drainp load is smaller, so that XMpp
+* stays out of triode at 1.08 V, where its drain would otherwise swing within
+* its Vdsat and bend the current that the tail steers into XMpn.
+XRlp    VDD       drainp VSS  rppd    w=8u    l=3.0u                ; 100 ohm, 0.3 V drop at 3 mA
 XRln    VDD       drainn VSS  rppd    w=8u    l=5.1u                ; 167 ohm, 0.5 V drop at 3 mA
 
 * second gain stage
