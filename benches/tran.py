@@ -116,12 +116,14 @@ def logic_sources(env, name, stop):
         lines.append(f"{time:.9e} " + " ".join(f"{bit}s" for bit in bits))
     table.write_text("\n".join(lines) + "\n")
 
+    # ngspice folds the sim_args string to lower case, so the image is named
+    # from the run folder, in which ngspice runs, and not by its full path.
     vdd = env["vdd"]
     return (f"Astim  [d_clk d_rst d_mode1 d_mode0 d_idata d_qdata] gleqa_stim\n"
             f"Alogic [d_clk d_rst d_mode1 d_mode0 d_idata d_qdata] [d_isym d_qsym] gleqa_logic\n"
             f"Apins  [d_isym d_qsym] [ilev qlev] gleqa_pins\n"
             f'.model gleqa_stim  d_source input_file="{table}"\n'
-            f'.model gleqa_logic d_cosim simulation="ivlng" sim_args=["{image}"] '
+            f'.model gleqa_logic d_cosim simulation="ivlng" sim_args=["{image.name}"] '
             f"delay={COSIM_DELAY:.3e}\n"
             f".model gleqa_pins  dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} "
             f"input_load=1e-12 t_rise={EDGE:.3e} t_fall={EDGE:.3e}")

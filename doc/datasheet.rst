@@ -283,6 +283,27 @@ passives, where 0.64 V leaves the network far from its tuned point.
    at 2.44 GHz. p1db runs of make plots, signoff/gleqa.toml, 2026-12-24,
    extracted core.
 
+The hot, low-supply crossings leave the least headroom in the amplifier. The
+table below gives the output P1dB there for symbols 0 and 90 in each band,
+with VTUNE at each band's trim (0.854 V and 0.864 V at ss, 0.646 V and
+0.652 V at ff). It comes from the p1db_hot_low row of ``signoff run
+signoff/crossings.toml`` in the CI run of section 4.1, on the extracted
+core.
+
+======================================  ======  ==============  ==============
+Corner                                  Symbol  1.73 GHz (dBm)  2.44 GHz (dBm)
+======================================  ======  ==============  ==============
+slow_hot_low (ss, wcs, 1.08 V, 85 C)    0       -4.87           -5.94
+slow_hot_low                            90      -4.94           -5.88
+fast_hot_low (ff, bcs, 1.08 V, 85 C)    0       -5.17           -6.26
+fast_hot_low                            90      -5.24           -6.23
+======================================  ======  ==============  ==============
+
+The deck steps the carrier by 1 dB every 16 cycles and integrates by the
+trapezoidal rule at 1/20 of a cycle. At slow_hot_low, 2.44 GHz, symbol 90, a
+run with 20 ns steps at 1/50 of a cycle gave -5.95 dBm, 0.07 dB below the
+deck's figure (design notes, note 1.8).
+
 .. figure:: figures/constellation.png
 
    The four symbols of the tran bench at tt in each band, each against the
@@ -510,7 +531,7 @@ I    Q    SELP          SELN          State  Phase      DSIGN
 
 Every phase node has the same source impedance, so SELP - SELN is
 proportional to V0 + V90 in state A and to V90 - V0 in state B, and
-PA - PB = 4 |V0| |V90| cos(phi), which is zero when the phase phi between
+PA - PB = 4 abs(V0) abs(V90) cos(phi), which is zero when the phase phi between
 the two symbol pairs is 90 deg, whatever their amplitude ratio. States C and
 D are A and B inverted. Summing A with C and B with D cancels the common mode
 that reaches the output, and the four states pass through one amplifier and
@@ -545,12 +566,12 @@ optimum of the steeper band and three codes either side, at -20 dBm.
 On the generator, VTUNE stays at its code's value through the decision
 (within 0.02 mV over the rounds at tt), and the same deck with VTUNE from a
 source gives the same integrator values within 0.05 to 0.5 mV. The
-decisions are still wrong at one outer code at every corner, because the
-detector's null moves with the corner. In the cal bench runs made during
-design on 2026-12-24, the integrator difference crosses zero 4.6 LSB below
-the trim optimum at tt (about 0.2 deg), 41.5 LSB above it at slow_cold
-(+63.6 mV at the optimum, about +1.3 deg) and 21.7 LSB below it at fast_hot
-(about -1.1 deg). Three LSB of the generator are only 0.1 deg, so the
+decisions are right at tt and wrong at one outer code at slow_cold and
+fast_hot, because the detector's null moves with the corner. In the cal
+bench of the CI run of section 4.1, the integrator difference crosses zero
+0.9 LSB below the trim optimum at tt, 39.0 LSB above it at slow_cold
+(+64.7 mV at the optimum, about +1.2 deg) and 12.1 LSB below it at fast_hot
+(about -0.6 deg). Three LSB of the generator are only 0.1 deg, so the
 decisions at three codes either side see that shift. The AC null of the
 weighted states stays within 0.41 deg of the optimum at every corner, so the
 shift comes from the detector's large-signal law, which the fixed
@@ -694,23 +715,24 @@ The items below were not run or are not covered.
   four corners of section 4.5 at nominal devices.
 - No noise was simulated. ngspice devices are silent in transient, and no
   .noise estimate of the output noise has been made.
-- At the crossings the trim bench ran in make plots on this circuit, and the
-  dac deck at three crossings during design. The bias and p1db runs of make
-  crossings belong to the circuit before the balun change and the
-  calibration hardware, and the p1db runs to the gear steps that read the
-  output P1dB 0.9 dB high (design notes, note 2.7). tran, s11, power, cal and the model were not run
+- At the crossings the trim bench ran in make plots on this circuit, the
+  p1db bench runs in CI at the two hot, low-supply crossings (section 4.4),
+  and the dac deck ran at three crossings during design. The bias runs of
+  make crossings belong to the circuit before the balun change and the
+  calibration hardware. tran, s11, power, cal and the model were not run
   there.
-- make level was not rerun after the balun change and the calibration
-  hardware, so the tables of section 4.5 describe the earlier circuit.
+- make level was not rerun after the balun change, the calibration
+  hardware and the 100 ohm drainp load of the amplifier, so the tables of
+  section 4.5 describe the earlier circuit.
 - Power is simulated at tt only, where the specification sets it.
 - The model was run at the three locked corners only, not at the crossings
   or on mismatch samples.
 - The routed logic netlist was not simulated, and the flow's own LVS step was
   not run. The logic is not placed beside the analog blocks, and no layout of
   the whole top cell exists.
-- The detector's decisions fail their row at every locked corner, because
-  the detector's null moves with the corner by more than three of the
-  generator's LSB (section 9.2). Three attempts are recorded in
+- The detector's decisions fail their row at slow_cold and fast_hot,
+  because the detector's null moves with the corner by more than three of
+  the generator's LSB (section 9.2). Three attempts are recorded in
   signoff/pending. The search logic, the model's search and the search on
   transistors are not built, so no whole search has been simulated.
 - The rounds per decision are not set from the mismatch run of make cal.

@@ -144,13 +144,18 @@ from 167 ohm to 100 ohm. XMpp then keeps 0.19 V above Vdsat on small signal
 and stays saturated through compression, so it no longer bends the current
 that the tail steers into XMpn. The gain at 2.44 GHz rose by 1.25 dB at ss,
 85 C, 1.08 V and by 0.8 dB at tt, and the output P1dB at the two crossings is
-now -5.9 dBm or more at both carriers and symbols. A reference run at
+now at least -6.26 dBm at both carriers and symbols. A reference run at
 ss, 85 C, 1.08 V, 2.44 GHz, symbol 90, with 20 ns steps and trapezoidal steps
 at 1/50 of a cycle gave -5.95 dBm against the bench's -5.88 dBm. In the same
 development runs, a pair 1.5 and 2 times wider at the same current lost
 0.3 and 0.9 dB of gain to the drain capacitance and gained only 11 mV of
 headroom, because the tail rose with the lower overdrive. Both loads at
 140 ohm gave -6.6 dBm.
+
+The change also moved the detector's null in the cal bench, from -4.6,
++41.5 and -21.7 LSB to -0.9, +39.0 and -12.1 LSB at tt, slow_cold and
+fast_hot, and the decisions at tt are now right. The level at AMPOUT, which
+the detector senses, rose with the gain.
 
 2. Benches and measurement
 ==========================
@@ -254,6 +259,16 @@ two points a run on either side of the false-position estimate. The bracket
 check on the full grid is unchanged. The trim bench now takes 18 s at tt, 32
 s at slow_cold and 18 s at fast_hot, with every figure the same to 0.0001
 deg. The cal bench's null scan starts from its own nodesets.
+
+2.9 Logic image in a folder with capitals
+-----------------------------------------
+
+A clean-clone CI run in a folder named with capital letters failed the
+function rows at every corner. ngspice folds the sim_args string of the
+d_cosim model to lower case, so vvp could not open the Icarus image, and the
+bridge reported no ports. The deck now names the image from the run folder,
+in which ngspice runs, and a test runs the logic in a folder named with
+capitals.
 
 3. Layout
 =========

@@ -124,6 +124,12 @@ def test_pins_carry_the_sequence(tmp_path):
             < tran.COSIM_DELAY + tran.EDGE
 
 
+def test_run_folder_with_capitals(tmp_path):
+    data = run_pins(tmp_path / "RunFolder")
+    start, stop = tran.windows()[0]
+    assert bits(data, start + 1e-9, stop) == fixture.SYMBOLS[tran.SEQUENCE[0]]
+
+
 def test_swapped_pins_caught(tmp_path, cases, monkeypatch):
     copy = tmp_path / "project"
     (copy / "benches").mkdir(parents=True)

@@ -101,13 +101,14 @@ Both stretch rows are met. The logic and flow rows have no corner of their
 own. The logic bench runs in Icarus Verilog, and the flow times the routed
 logic at its slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners.
 
-The detector's decisions miss their row at one outer code at every corner.
+The detector's decisions miss their row at one outer code at slow_cold and
+fast_hot.
 The VTUNE generator holds VTUNE through each decision (the same deck with
 VTUNE from a source gives the same integrator values), so the DAC's
 oscillation, the cause before, is gone. What is left is the detector's own
 null, which moves with the corner by more than three of the generator's
-finer LSB (0.1 deg): in design runs it lay 4.6 LSB below the trim optimum at
-tt, 41.5 LSB above it at slow_cold and 21.7 LSB below it at fast_hot
+finer LSB (0.1 deg): in the cal bench it lies 0.9 LSB below the trim optimum
+at tt, 39.0 LSB above it at slow_cold and 12.1 LSB below it at fast_hot
 (datasheet, section 9.2). The row stands in signoff/pending with three
 attempts, and so does the generator's start-up row at fast_hot, code 1023,
 where VTUNE (1.05 V, far above the codes used there) is 3.6 LSB from its
@@ -139,13 +140,14 @@ directions at slow_cold and fast_hot.
 At the corner crossings outside the locked corners (ss and ff at 85 C and
 1.08 V with their own passives, ss with bcs and ff with wcs passives, each at
 1.2 V, 27 C), the trim runs of `make plots` on 2026-12-24 on this circuit
-give a phase step error after tuning of at most 1.22 deg, VTUNE from 0.619 V
-to 0.863 V (0.22 V below VDD at ss, 85 C, 1.08 V), and a gain of -2.4 dB at
-ff, 85 C, 1.08 V (doc/trim_table.rst). `make crossings` as a whole was last
-run before the calibration hardware and the balun change; its output P1dB of
--5.9 and -6.2 dBm at 2.44 GHz at the two hot, low-supply crossings belongs to
-that earlier circuit and to the gear steps that read the P1dB 0.9 dB high
-(doc/design_notes.rst, note 2.7). The generator's loop gain, gain and supply step ran at five crossings in
+give a phase step error after tuning of at most 1.23 deg, VTUNE from 0.620 V
+to 0.864 V (0.22 V below VDD at ss, 85 C, 1.08 V), and a gain of -1.4 dB at
+ff, 85 C, 1.08 V (doc/trim_table.rst). At the two hot, low-supply crossings
+the output P1dB is at least -4.87 dBm at 1.73 GHz and -6.26 dBm at 2.44 GHz
+for symbols 0 and 90, with VTUNE at each band's trim (row p1db_hot_low of
+signoff/crossings.toml in the CI run above, extracted core; datasheet,
+section 4.4). The bias runs of `make crossings` were last made before the
+calibration hardware and the balun change. The generator's loop gain, gain and supply step ran at five crossings in
 development decks during design (design notes, note 6.4); the dac deck was
 not run at the crossings.
 
@@ -236,7 +238,7 @@ The other targets are listed below. The last two need matplotlib.
 | `make pytest` | the unit tests alone |
 | `make trim` | the VTUNE search alone at tt |
 | `make layout` | the core script, into build/layout/core.gds |
-| `make crossings` | trim, bias, dac and p1db once at the corner crossings, outside CI |
+| `make crossings` | trim, bias and dac once at the corner crossings, outside CI |
 | `make level` | the tran sequence against carrier level, then its table and plot (about an hour on six cores) |
 | `make temperature` | the trim search at -40, 27 and 85 C at tt, then the AC figures with the 27 C VTUNE held from -40 C to 85 C, and doc/temperature_table.rst |
 | `make cal` | detector decisions at tt in both bands at -30, -20 and -12 dBm, at -40 and 85 C, and on ten mismatch samples |
