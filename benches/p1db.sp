@@ -65,7 +65,7 @@ Rload  rfout 0     50
 
 .control
 * sinks, CG device and output follower, for the margins at compression
-save v(index) v(amp) v(src) v(rfout) v(fc)
+save v(index) v(amp) v(src) v(rfout) v(fc) v(i) v(q) v(vdd)
 save @n.xdut.xbalun.xmsin.nsg13_lv_nmos[vds] @n.xdut.xbalun.xmsin.nsg13_lv_nmos[vdss]
 save @n.xdut.xbalun.xmsp.nsg13_lv_nmos[vds]  @n.xdut.xbalun.xmsp.nsg13_lv_nmos[vdss]
 save @n.xdut.xbalun.xmsn.nsg13_lv_nmos[vds]  @n.xdut.xbalun.xmsn.nsg13_lv_nmos[vdss]
@@ -78,7 +78,7 @@ save @n.xdut.xout.xms.nsg13_lv_nmos[ids]
 run
 set wr_singlescale
 set wr_vecnames
-wrdata p1db.txt v(index) v(amp) v(src) v(rfout) v(fc)
+wrdata p1db.txt v(index) v(amp) v(src) v(rfout) v(fc) v(i) v(q) v(vdd)
 + @n.xdut.xbalun.xmsin.nsg13_lv_nmos[vds] @n.xdut.xbalun.xmsin.nsg13_lv_nmos[vdss]
 + @n.xdut.xbalun.xmsp.nsg13_lv_nmos[vds]  @n.xdut.xbalun.xmsp.nsg13_lv_nmos[vdss]
 + @n.xdut.xbalun.xmsn.nsg13_lv_nmos[vds]  @n.xdut.xbalun.xmsn.nsg13_lv_nmos[vdss]

@@ -46,11 +46,24 @@ def carrier(data):
     return float(freq[0])
 
 
+def symbol(data):
+    """Symbol held on the data pins, which must be the one the run asked for."""
+    for name in ("v(i)", "v(q)", "v(vdd)"):
+        if name not in data:
+            raise MeasurementError(f"p1db record has no column {name}")
+    held = stepped.held_symbol(data["v(i)"], data["v(q)"], data["v(vdd)"])
+    asked = float(os.environ.get("SIGNOFF_SYMBOL", "0"))
+    if held != asked:
+        raise MeasurementError(f"the pins hold symbol {held}, the run asked for {asked:g}")
+    return held
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     data = record.read_transient(folder / "p1db.txt")
     time = data["time"]
     freq = carrier(data)
+    print(f"symbol {symbol(data)} deg")
     windows = stepped.step_windows(time, data["v(index)"])
     pin, pout = stepped.step_powers(time, data["v(src)"], data["v(rfout)"], freq, windows)
     input_p1db, output_p1db = rf.p1db(pin, pout)

@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,12 +17,24 @@ CORNERS = ("tt", "slow_cold", "fast_hot")
 COLUMNS = CORNERS + ("tt samples", "other")
 
 
+def project_corners():
+    """Every corner named in the sign-off configurations."""
+    names = set()
+    for path in sorted((ROOT / "signoff").glob("*.toml")):
+        with open(path, "rb") as handle:
+            names.update(corner["name"] for corner in tomllib.load(handle).get("corner", []))
+    if not set(CORNERS) <= names:
+        raise MeasurementError(f"signoff/*.toml do not name the corners {', '.join(CORNERS)}")
+    return tuple(names)
+
+
 def table(runs):
     """Markdown rows of core-minutes a bench and column, largest first."""
     cells = {}
+    corners = project_corners()
     for run in runs:
         key = (run.config, run.fault, run.bench)
-        place = column(run.point, CORNERS)
+        place = column(run.point, corners, CORNERS)
         cells.setdefault(key, {}).setdefault(place, 0.0)
         cells[key][place] += run.seconds
     totals = bench_totals(runs)

@@ -177,7 +177,7 @@ fast_cold             ff       bcs         1.32     -40     make level
 
 The table gives the figures printed by ``signoff run signoff/gleqa.toml``
 in the CI run of ``.ci/run`` on a clean clone on 2026-12-24 (started at
-09:41 UTC), all from the extracted core. Phase figures are taken after the
+22:19 UTC), all from the extracted core. Phase figures are taken after the
 VTUNE search of each band and are the worst of the three frequencies of each
 band and of both bands. The limits are the specification's, except the
 -12 dBm row, which is the project's own row on the carrier range. A blank
@@ -188,22 +188,22 @@ rows.
 =============================================  ============  ============  ============  ============  =========
 Parameter                                      Limit         tt            slow_cold     fast_hot      Bench
 =============================================  ============  ============  ============  ============  =========
-Phase step error after tuning (deg)            at most 5     1.19          1.24          1.22          trim
-Phase step error untuned, VTUNE 0.64 V (deg)   printed       1.79          3.14          2.01          trim
-Symbol phase error after tuning (deg)          printed       0.71          0.72          0.70          trim
+Phase step error after tuning (deg)            at most 5     1.20          1.23          1.22          trim
+Phase step error untuned, VTUNE 0.64 V (deg)   printed       1.75          3.13          2.67          trim
+Symbol phase error after tuning (deg)          printed       0.72          0.72          0.70          trim
 Amplitude imbalance after tuning (dB)          at most 1     0.25          0.40          0.26          trim
-Gain, RFIN incident to RFOUT (dB)              at least -10  2.70          5.26          0.01          trim
-AC carrier rejection, square-wave (dB)         printed       43.4          43.4          43.5          trim
-Output P1dB at 1.73 GHz (dBm)                  at least -8   -3.50         -4.37         -2.37         p1db
-Output P1dB at 2.44 GHz (dBm)                  at least -8   -4.30         -5.36         -3.34         p1db
+Gain, RFIN incident to RFOUT (dB)              at least -10  3.52          6.15          0.67          trim
+AC carrier rejection, square-wave (dB)         printed       43.2          43.4          43.2          trim
+Output P1dB at 1.73 GHz (dBm)                  at least -8   -2.88         -3.58         -2.19         p1db
+Output P1dB at 2.44 GHz (dBm)                  at least -8   -3.51         -4.31         -3.00         p1db
 S11 over both bands (dB)                       at most -7    -11.5         -11.3         -11.5         s11
-Power, worse band, generator on (mW)           at most 40    36.5                                      power
-Transient step error at -20 dBm (deg)          at most 5     0.49          0.66          0.66          tran
-Transient amplitude spread at -20 dBm (dB)     printed       0.28          0.39          0.26          tran
-Transient step error at -12 dBm (deg)          at most 5     1.74          2.53          1.80          level_top
+Power, worse band, generator on (mW)           at most 40    36.6                                      power
+Transient step error at -20 dBm (deg)          at most 5     0.47          0.64          0.67          tran
+Transient amplitude spread at -20 dBm (dB)     printed       0.25          0.38          0.26          tran
+Transient step error at -12 dBm (deg)          at most 5     1.67          2.40          1.80          level_top
 =============================================  ============  ============  ============  ============  =========
 
-The power bench gives 36.5 mW in both bands at tt with the generator on at
+The power bench gives 36.6 mW in both bands at tt with the generator on at
 code 457. The transient rows come from the symbols 0, 90, 180, 270 and 0 at
 28 Msym/s at band centre. In this run ``gleqa_ctrl`` drove the I and Q pins
 of the tran bench through ngspice's d_cosim bridge in Icarus Verilog, with
@@ -211,13 +211,12 @@ reset from t = 0 and data changing half a clock away from the sampling edge.
 The level_top bench drives the pins from plain sources with the same edges.
 Each phase is taken against the incident carrier and checked against the
 symbol expected in its window. The -12 dBm row runs the same sequence at the
-low and high edge of each band. With the oscillating DAC these rows were
-1.00 and 2.36 deg at tt (design notes, note 6.10). The transients integrate by the
+low and high edge of each band. The transients integrate by the
 trapezoidal rule at 1/25 of a carrier cycle, and the P1dB rows at 1/20
 (design notes, notes 2.6 and 2.7). The AC carrier
 rejection is 20 log10 of the ratio of symbols 90 and 270 taken apart to taken
 together, less the 3.92 dB of the first sideband of square-wave data, so that
-it reads like the model's row. The gain at fast_hot, 0.01 dB, is low because
+it reads like the model's row. The gain at fast_hot, 0.67 dB, is low because
 the long resistor channels cost about 2 dB (Gleqa design notes, note 1.7).
 S11 is simulated with the extracted core in place of the core schematic that
 the specification's S11 row names, and with the estimated wire loads of the
@@ -320,7 +319,9 @@ each corner tuned by its own search. The table gives the worst phase step
 error over the six frequencies and the four corners at each level, from two
 make level runs on 2026-12-23, one on the schematic and one on the extracted
 core. Both were made before the tran bench took its data from the logic,
-with the I and Q pins driven from PWL sources through 100 ohm.
+with the I and Q pins driven from PWL sources through 100 ohm, and before
+the balun change, the calibration hardware and the 100 ohm drainp load of
+the amplifier, so they describe the earlier circuit.
 
 ====================  ==============================  ==============================
 Incident level (dBm)  Schematic, worst step (deg)     Extracted core, worst step (deg)
@@ -353,8 +354,8 @@ the VTUNE generator follows it with a held code (section 9.3). ``make
 temperature`` tunes each band at -40 C, 27 C and 85 C, finds the generator
 code whose VTUNE in the whole circuit lies nearest the 27 C optimum, holds
 it, and takes the AC figures of the four static symbols at the three
-temperatures with the generator driving VTUNE. It ran on 2026-12-24 on the
-extracted core at tt, slow_cold, fast_hot, the crossings fast_hot_low,
+temperatures with the generator driving VTUNE. It ran on 2026-12-24, before
+the 100 ohm drainp load of the amplifier, on the extracted core at tt, slow_cold, fast_hot, the crossings fast_hot_low,
 slow_fast_passives and fast_slow_passives, and ten fixed-seed mismatch
 samples at tt (the samples rerun after a fix to the reading of ngspice's
 output, design notes, note 6.12). The held code keeps
@@ -410,15 +411,15 @@ section 4.1.
 =============================================  ============  ============  ============  ============
 Figure                                         Limit         tt            slow_cold     fast_hot
 =============================================  ============  ============  ============  ============
-Agreement with the transistors (deg)           at most 1.5   0.23          0.29          0.20
-Model phase step error, tran sequence (deg)    at most 5     0.46          1.08          0.29
-Model gain, tran sequence (dB)                 at least -10  2.63          4.85          0.10
+Agreement with the transistors (deg)           at most 1.5   0.22          0.28          0.19
+Model phase step error, tran sequence (deg)    at most 5     0.45          1.04          0.30
+Model gain, tran sequence (dB)                 at least -10  3.44          5.78          0.74
 Model amplitude spread, tran sequence (dB)     printed       0.24          0.37          0.28
-EVM, PRBS-9 at 56 Mb/s, worse level (%)        at most 5     1.18          1.94          1.33
-Carrier rejection, square wave (dB)            at least 40   41.4          43.1          43.0
-Transition time constant, +90 deg step (ns)    printed       0.55          0.81          0.47
-Transition time constant, -90 deg step (ns)    printed       0.50          0.63          0.44
-Transition time constant, 180 deg step (ns)    printed       0.55          0.67          0.47
+EVM, PRBS-9 at 56 Mb/s, worse level (%)        at most 5     1.17          1.92          1.36
+Carrier rejection, square wave (dB)            at least 40   41.4          43.3          42.7
+Transition time constant, +90 deg step (ns)    printed       0.55          0.80          0.46
+Transition time constant, -90 deg step (ns)    printed       0.50          0.63          0.43
+Transition time constant, 180 deg step (ns)    printed       0.55          0.66          0.47
 =============================================  ============  ============  ============  ============
 
 Agreement is the largest difference of symbol phase error between model and

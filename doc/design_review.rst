@@ -18,8 +18,8 @@ plan for the on-chip VTUNE search, added R27 to R33, and a review of the
 calibration hardware added R34 to R37, and a review of the VTUNE generator
 plan added R38 to R42. R43 comes from a run at the hot, low-supply
 crossings. Every finding below was fixed in the plan or in the
-circuit without easing any requirement, except R27 and R29, which section 4
-lists as open. The last column
+circuit without easing any requirement, except R27, R29 and R36, which
+section 4 lists as open. The last column
 names the bench or run that covers the finding, and section 3 states which of
 those runs have been made.
 
@@ -441,9 +441,10 @@ The table lists each failing case, its severity and its fix.
 
 The runs below were made on the extracted core with the long-channel network
 of R14, and on the schematics of the blocks that are not drawn. The rows
-marked CI come from the clean-clone CI run of 2026-12-24 on the circuit with
-the balun of R28 and the calibration hardware; the others were made on the
-earlier circuit and were not repeated. The table gives each run and what it
+marked CI come from the clean-clone CI run of 2026-12-24 (22:19 UTC) on the
+circuit with the balun of R28, the calibration hardware, the VTUNE generator
+and the drainp load of R43; the others were made on earlier circuits and
+were not repeated. The table gives each run and what it
 showed.
 
 .. list-table::
@@ -455,65 +456,78 @@ showed.
      - Result
    * - trim bench (CI)
      - tt, slow_cold, fast_hot
-     - phase step 1.19, 1.24 and 1.22 deg after tuning, amplitude imbalance
-       at most 0.40 dB, gain at least 0.01 dB; VTUNE 0.63 V to 0.65 V; AC
-       carrier rejection 43.4 to 43.5 dB (R2, R3, R7, R8, R28)
+     - phase step 1.20, 1.23 and 1.22 deg after tuning, amplitude imbalance
+       at most 0.40 dB, gain at least 0.67 dB; VTUNE 0.63 V to 0.65 V; AC
+       carrier rejection 43.2 to 43.4 dB (R2, R3, R7, R8, R28)
    * - trim bench, 30 fixed-seed mismatch samples (CI)
      - tt
      - worst symbol phase error 0.84 deg (R17)
    * - p1db bench at 1.73 GHz and 2.44 GHz (CI)
      - tt, slow_cold, fast_hot
-     - op1db at least -5.4 dBm, with trapezoidal steps at 1/20 of a cycle
+     - op1db at least -4.31 dBm, with trapezoidal steps at 1/20 of a cycle
        (R1, R5, R6, R26)
+   * - p1db bench, symbols 0 and 90, both carriers, VTUNE at the band
+       trims (CI)
+     - slow_hot_low, fast_hot_low
+     - op1db at least -6.26 dBm (R43)
    * - tran bench at -20 dBm, data pins driven by gleqa_ctrl through
-       d_cosim, DAC on (CI)
+       d_cosim, generator on (CI)
      - tt, slow_cold, fast_hot
-     - step error at most 1.00 deg (R10, R33)
-   * - level_top bench at -12 dBm, both edges of each band, DAC on (CI)
+     - step error at most 0.67 deg (R10, R33)
+   * - level_top bench at -12 dBm, both edges of each band, generator on
+       (CI)
      - tt, slow_cold, fast_hot
-     - step error at most 2.36 deg (R18, R33)
+     - step error at most 2.40 deg (R18, R33)
    * - s11 and power decks (CI)
      - tt, slow_cold, fast_hot; power at tt
-     - S11 at most -11.3 dB, power 36.5 mW with the DAC on (R33)
+     - S11 at most -11.3 dB, power 36.6 mW with the generator on (R33)
    * - model bench (CI)
      - tt, slow_cold, fast_hot
-     - agreement with the transistors at most 0.29 deg, EVM at most 1.94%,
+     - agreement with the transistors at most 0.28 deg, EVM at most 1.92%,
        carrier rejection at least 41.4 dB against the stretch row's 40 dB
        (R21, R28)
    * - cal bench (CI)
      - tt, slow_cold, fast_hot
-     - null of the bare states 1.51 to 1.73 deg from the trim optimum, 0.32
-       to 0.41 deg with the weighted detector input; one wrong decision at
-       every corner, the integrators holding +59 to +64 mV at the optimum's
-       code (R29, R31, open)
-   * - dac and dac_start decks (CI)
+     - null of the bare states 1.51 to 1.72 deg from the trim optimum, 0.31
+       to 0.40 deg with the weighted detector input; decisions right at tt,
+       one wrong at slow_cold and fast_hot, where the detector's null lies
+       39.0 LSB above and 12.1 LSB below the optimum (R29, R31, open)
+   * - dac, dac_kick and dac_start decks (CI)
      - tt, slow_cold, fast_hot
-     - step 0.375 to 0.398 mV, DNL above -0.02 LSB, output change at most
-       0.52 LSB from 1.08 V to 1.32 V, phase margin at least 68.7 deg, error
-       after a supply ramp at most 0.04 LSB (R30)
-   * - dac deck at the crossings (during design)
+     - step 0.145 to 0.448 mV, largest step at most 0.64 mV, DNL above
+       -0.51 LSB over ten mismatch samples, output change at most 0.67 LSB
+       from 1.08 V to 1.32 V, phase margin at least 63.8 deg, amplifier gain
+       at least 68.4 dB, kick at most 0.0001 LSB; error after a supply ramp
+       0.64 and 0.53 LSB at tt and slow_cold and 3.59 LSB at fast_hot (R34,
+       R38 to R42; start-up open)
+   * - dac deck at the crossings, on the DAC before the generator (during
+       design)
      - slow_hot_low, fast_hot_low, fast_cold
      - the tuned VTUNE lies inside the range at each, output change at most
        0.87 LSB (R30)
-   * - make temperature
+   * - make temperature, VTUNE from a source (before the generator)
      - tt at -40 C to 85 C
      - VTUNE moves by +1.51 mV/C; held at its 27 C value, 17.8 deg at -40 C
        and 14.3 deg at 85 C; within 2.5 deg for 5.4 C (R27)
-   * - planted faults diffamp_gain_stage_width, ctrl_wrong_tap and
-       tunedac_bit_swap (CI)
+   * - make temperature, generator code held (before the drainp load of
+       R43)
+     - tt, slow_cold, fast_hot, three crossings, ten samples at tt
+     - step error at -40 and 85 C at most 1.72 deg with the code found at
+       27 C (R35)
+   * - planted faults diffamp_gain_stage_width, ctrl_wrong_tap,
+       tunedac_bit_swap and tunedac_segment_weight (CI)
      - gleqa configuration
-     - each caught: model gain row, logic bench, and the DAC DNL row at
-       -256 LSB
+     - each caught: model gain row, logic bench, and the generator's
+       largest-step row for both generator faults
    * - make level, seven levels, six frequencies
      - tt, slow_cold, fast_hot, fast_cold
      - on the schematic, worst step error 1.86 deg at -12 dBm and 5.14 deg at
        -5 dBm; on the extracted core, 2.14 deg at -12 dBm and 5.90 deg at -5 dBm (R14,
        R18)
-   * - make crossings (trim, bias and p1db)
+   * - make crossings (trim and bias)
      - slow_hot_low, fast_hot_low, ss with bcs passives, ff with wcs passives
      - phase step at most 1.54 deg, VTUNE from 0.62 V to 0.863 V (R12, R19);
-       gain -2.4 dB at ff, 85 C, 1.08 V; op1db -5.9 and -6.2 dBm at the two
-       hot, low-supply crossings
+       gain -2.4 dB at ff, 85 C, 1.08 V
    * - network and selector alone, stepped level (not kept)
      - tt, slow_cold
      - drift driven by the drain-source swing, not the common mode (R19,
@@ -553,21 +567,22 @@ showed.
        case; about 0.22 deg of integration error in both (R36)
    * - clean-clone CI run (CI)
      - every configuration
-     - 19 min 56 s and 139.1 core-minutes on 8 cores, against 38 min 9 s and
-       248 core-minutes before (R36)
+     - 36 min 10 s and 264.5 core-minutes on 8 cores, over the 30 minutes
+       and 160 core-minutes that CI must keep (R36; pending)
 
 The duration of the last full CI run is given in the README.
 
 4. Open
 =======
 
-R27 is fixed in hardware only. The binary search of the DAC code in the
-symbol logic, the model's detector and its whole search at every corner,
+R27 is fixed in hardware only. The binary search of the generator code in
+the symbol logic, the model's detector and its whole search at every corner,
 band, level and mismatch sample, and the search make target on transistors
-are not built. R29 is not met: in CI one of the three decisions is wrong at
-every corner, because the DAC's reference oscillates (R34) and VTUNE falls
-about 20 mV while the detector integrates (design note 5.14). With VTUNE
-from a source the detector decides right at tt; slow_cold and fast_hot were
-not rerun that way. Both stand in signoff/pending with their attempts. R34
-and R35 wait for the replica-referred VTUNE generator, which replaces the
-DAC, and so does the RFOUT level with CAL high of R37.
+are not built. R29 is not met. The generator holds VTUNE through each
+decision (R34), and the decisions are right at tt, but one of the three is
+wrong at slow_cold and at fast_hot, because the detector's null moves with
+the corner (datasheet, section 9.2). The generator's start-up at fast_hot,
+code 1023, misses its row. Both stand in signoff/pending with three
+attempts each. The CI run's duration and processor time, over their budget,
+stand there too (R36). The RFOUT level with CAL high of R37 is stated but
+not muted.

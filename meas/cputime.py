@@ -104,10 +104,17 @@ def bench_totals(runs):
     return totals
 
 
-def column(point, corners):
-    """The table column of a run point: its corner, its corner's samples, or other."""
+def column(point, corners, columns=None):
+    """The table column of a run point: its corner, its corner's samples, or other.
+
+    corners should hold every corner of the project, so that a crossing such
+    as fast_hot_low is not taken for fast_hot; a corner outside columns, when
+    they are given, goes to other.
+    """
     base, _, sample = point.partition("_sample_")
     for name in sorted(corners, key=len, reverse=True):
         if base == name or base.startswith(name + "_"):
+            if columns is not None and name not in columns:
+                return "other"
             return f"{name} samples" if sample else name
     return "other"

@@ -9,6 +9,12 @@ from . import MeasurementError, finite_array, rf, tone
 # settled part of each step
 SETTLED_FRACTION = 0.6
 
+# symbol in degrees from the I and Q pin levels
+SYMBOL_BITS = {(1, 0): 0, (1, 1): 90, (0, 1): 180, (0, 0): 270}
+
+# a held pin lies within this share of VDD from its rail
+RAIL_SHARE = 0.1
+
 
 def step_windows(time, index):
     """Time windows over the settled end of every amplitude step."""
@@ -71,3 +77,22 @@ def _inside(time, window):
     if np.count_nonzero(inside) < 2:
         raise MeasurementError(f"window {start:.6g} to {stop:.6g} s holds fewer than two samples")
     return time, inside
+
+
+def held_symbol(i_level, q_level, vdd):
+    """Symbol in degrees that the I and Q pins select, held at a rail throughout."""
+    vdd = finite_array(vdd, "vdd", minimum=1)
+    if np.any(vdd <= 0):
+        raise MeasurementError("vdd is not positive")
+    bits = []
+    for name, level in (("I", i_level), ("Q", q_level)):
+        level = finite_array(level, f"{name} level", minimum=1)
+        if level.size != vdd.size:
+            raise MeasurementError(f"{name} level and vdd differ in length")
+        if np.all(level > (1 - RAIL_SHARE) * vdd):
+            bits.append(1)
+        elif np.all(level < RAIL_SHARE * vdd):
+            bits.append(0)
+        else:
+            raise MeasurementError(f"the {name} pin is not held at a rail")
+    return SYMBOL_BITS[tuple(bits)]

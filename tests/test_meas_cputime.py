@@ -130,3 +130,12 @@ def test_column(point, expected):
 
 def test_longer_corner_name_wins():
     assert column("fast_hot_low", ("fast_hot", "fast_hot_low")) == "fast_hot_low"
+
+
+@pytest.mark.parametrize("corners", [("tt", "fast_hot", "fast_hot_low"),
+                                     ("fast_hot_low", "fast_hot", "tt")])
+def test_crossing_with_parameters_goes_to_other(corners):
+    columns = ("tt", "fast_hot")
+    assert column("fast_hot_low_fcar_2440000000.0_symbol_0", corners, columns) == "other"
+    assert column("fast_hot_fcar_2440000000.0", corners, columns) == "fast_hot"
+    assert column("tt_sample_3", corners, columns) == "tt samples"

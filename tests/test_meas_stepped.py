@@ -9,7 +9,7 @@ import pytest
 
 from meas import MeasurementError
 from meas.rf import dbm, p1db
-from meas.stepped import current_swing, least_margin, step_powers, step_windows
+from meas.stepped import current_swing, held_symbol, least_margin, step_powers, step_windows
 
 FREQ   = 1e9
 CYCLES = 16
@@ -129,3 +129,40 @@ def test_margin_inputs_checked():
         least_margin(time, [0.5] * 4, [0.2] * 4, (5.0, 6.0))
     with pytest.raises(MeasurementError):
         current_swing(time, [1.0, float("nan"), 1.0, 1.0], (0.0, 3.0))
+
+
+# -- Symbol from the data pins -------------------------------------------------
+
+@pytest.mark.parametrize("i_bit, q_bit, symbol", [(1, 0, 0), (1, 1, 90), (0, 1, 180), (0, 0, 270)])
+def test_held_symbol(i_bit, q_bit, symbol):
+    vdd = np.full(50, 1.08)
+    assert held_symbol(i_bit * vdd, q_bit * vdd, vdd) == symbol
+
+
+def test_held_symbol_tells_i_from_q():
+    vdd = np.full(50, 1.2)
+    assert held_symbol(vdd, 0 * vdd, vdd) == 0
+    assert held_symbol(0 * vdd, vdd, vdd) == 180
+
+
+def test_pin_off_its_rail_fails():
+    vdd = np.full(50, 1.2)
+    half = vdd / 2
+    with pytest.raises(MeasurementError, match="I pin"):
+        held_symbol(half, vdd, vdd)
+    moving = vdd.copy()
+    moving[25] = 0.0
+    with pytest.raises(MeasurementError, match="Q pin"):
+        held_symbol(vdd, moving, vdd)
+
+
+def test_missing_or_garbled_pins_fail():
+    vdd = np.full(50, 1.2)
+    with pytest.raises(MeasurementError):
+        held_symbol([], vdd, vdd)
+    with pytest.raises(MeasurementError):
+        held_symbol(np.full(50, np.nan), vdd, vdd)
+    with pytest.raises(MeasurementError):
+        held_symbol(vdd[:10], vdd, vdd)
+    with pytest.raises(MeasurementError):
+        held_symbol(vdd, vdd, 0 * vdd)

@@ -52,7 +52,7 @@ diffamp, outdrv, caldet, tunedac). The model figures come from the
 real-number model, whose parameters the model bench takes from those same
 netlists at each corner. Every figure was printed by `signoff run
 signoff/gleqa.toml` in the CI run of `.ci/run` on a clean clone of this
-tree with an empty HOME on 2026-12-24 (started 09:41 UTC). The limits are
+tree with an empty HOME on 2026-12-24 (started 22:19 UTC). The limits are
 the specification's, except the rows marked as the project's own. The
 detector is off (CAL low) in every row but the decisions. The tran,
 level_top and power rows run with the VTUNE generator driving VTUNE at the
@@ -61,26 +61,26 @@ bench with the generator off.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Bench | Source |
 |---|---|---|---|---|---|---|
-| Phase step error after tuning, worst band (deg) | at most 5 | 1.19 | 1.24 | 1.22 | trim | extracted core |
-| Phase step error untuned, VTUNE 0.64 V (deg) | printed | 1.79 | 3.14 | 2.01 | trim | extracted core |
-| Symbol phase error after tuning (deg) | printed | 0.71 | 0.72 | 0.70 | trim | extracted core |
+| Phase step error after tuning, worst band (deg) | at most 5 | 1.20 | 1.23 | 1.22 | trim | extracted core |
+| Phase step error untuned, VTUNE 0.64 V (deg) | printed | 1.75 | 3.13 | 2.67 | trim | extracted core |
+| Symbol phase error after tuning (deg) | printed | 0.72 | 0.72 | 0.70 | trim | extracted core |
 | Amplitude imbalance after tuning (dB) | at most 1 | 0.25 | 0.40 | 0.26 | trim | extracted core |
-| Gain, carrier to 50 ohm, worst band (dB) | at least -10 | 2.70 | 5.26 | 0.01 | trim | extracted core |
-| VTUNE, low band / high band (V) | 0 to VDD | 0.636 / 0.640 | 0.631 / 0.635 | 0.641 / 0.647 | trim | extracted core |
-| AC carrier rejection, symbols 90 and 270, square-wave meaning (dB) | printed | 43.4 | 43.4 | 43.5 | trim | extracted core |
-| Output P1dB at 1.73 GHz / 2.44 GHz (dBm) | at least -8 | -3.50 / -4.30 | -4.37 / -5.36 | -2.37 / -3.34 | p1db | extracted core |
+| Gain, carrier to 50 ohm, worst band (dB) | at least -10 | 3.52 | 6.15 | 0.67 | trim | extracted core |
+| VTUNE, low band / high band (V) | 0 to VDD | 0.636 / 0.641 | 0.631 / 0.635 | 0.646 / 0.652 | trim | extracted core |
+| AC carrier rejection, symbols 90 and 270, square-wave meaning (dB) | printed | 43.2 | 43.4 | 43.2 | trim | extracted core |
+| Output P1dB at 1.73 GHz / 2.44 GHz (dBm) | at least -8 | -2.88 / -3.51 | -3.58 / -4.31 | -2.19 / -3.00 | p1db | extracted core |
 | S11 over both bands (dB) | at most -7 | -11.5 | -11.3 | -11.5 | s11 | extracted core |
-| Power, worst band, generator on (mW) | at most 40 | 36.5 | | | power | extracted core |
-| Four-symbol transient at -20 dBm, generator on, worst step error (deg) | at most 5 | 0.49 | 0.66 | 0.66 | tran | extracted core |
-| Four-symbol transient at -20 dBm, amplitude spread (dB) | printed | 0.28 | 0.39 | 0.26 | tran | extracted core |
-| Four-symbol transient at -12 dBm, band edges, generator on, worst step error (deg) | at most 5 (project row) | 1.74 | 2.53 | 1.80 | level_top | extracted core |
-| Model against transistors, symbol phase error (deg) | at most 1.5 | 0.23 | 0.29 | 0.20 | model | model and extracted core |
-| Model phase step error, tran sequence at -20 and -12 dBm (deg) | at most 5 (project row) | 0.47 | 1.09 | 0.29 | model | model |
-| Model gain, tran sequence at -20 and -12 dBm (dB) | at least -10 (project row, fast_hot) | 2.62 | 4.85 | 0.10 | model | model |
-| EVM, PRBS-9 at 56 Mb/s, worse of -20 and -12 dBm (%) | at most 5 (stretch) | 1.18 | 1.94 | 1.33 | model | model |
-| Carrier rejection, square-wave data (dB) | at least 40 (stretch) | 41.4 | 43.1 | 43.0 | model | model |
-| Wrong detector decisions, optimum code and 3 LSB either side (pending) | at most 0 (project row) | 1 | 1 | 1 | cal | extracted core |
-| Null of the four states against the trim optimum, bare / weighted (deg) | printed | 1.60 / 0.32 | 1.73 / 0.41 | 1.51 / 0.32 | cal | extracted core |
+| Power, worst band, generator on (mW) | at most 40 | 36.6 | | | power | extracted core |
+| Four-symbol transient at -20 dBm, generator on, worst step error (deg) | at most 5 | 0.47 | 0.64 | 0.67 | tran | extracted core |
+| Four-symbol transient at -20 dBm, amplitude spread (dB) | printed | 0.25 | 0.38 | 0.26 | tran | extracted core |
+| Four-symbol transient at -12 dBm, band edges, generator on, worst step error (deg) | at most 5 (project row) | 1.67 | 2.40 | 1.80 | level_top | extracted core |
+| Model against transistors, symbol phase error (deg) | at most 1.5 | 0.22 | 0.28 | 0.19 | model | model and extracted core |
+| Model phase step error, tran sequence at -20 and -12 dBm (deg) | at most 5 (project row) | 0.45 | 1.04 | 0.30 | model | model |
+| Model gain, tran sequence at -20 and -12 dBm (dB) | at least -10 (project row, fast_hot) | 3.44 | 5.78 | 0.74 | model | model |
+| EVM, PRBS-9 at 56 Mb/s, worse of -20 and -12 dBm (%) | at most 5 (stretch) | 1.17 | 1.92 | 1.36 | model | model |
+| Carrier rejection, square-wave data (dB) | at least 40 (stretch) | 41.4 | 43.3 | 42.7 | model | model |
+| Wrong detector decisions, optimum code and 3 LSB either side (pending) | at most 0 (project row) | 0 | 1 | 1 | cal | extracted core |
+| Null of the four states against the trim optimum, bare / weighted (deg) | printed | 1.59 / 0.31 | 1.72 / 0.40 | 1.51 / 0.31 | cal | extracted core |
 | Generator mean step / largest step (mV) | largest at most 1 (project row) | 0.252 / 0.273 | 0.145 / 0.151 | 0.448 / 0.640 | dac | schematic |
 | Generator DNL, worst of ten mismatch samples at tt (LSB) | above -1 (project row) | -0.51 | | | dac | schematic |
 | Generator output change, VDD 1.08 V to 1.32 V, code 512 (LSB) | at most 1 (project row) | 0.06 | 0.03 | 0.67 | dac | schematic |
@@ -88,7 +88,7 @@ bench with the generator off.
 | Generator amplifier DC gain (dB) | at least 60 (project row) | 73.6 | 74.4 | 68.4 | dac | schematic |
 | Generator kick, shift 2 us after 10 uA for 1 ns (LSB) | at most 1 (project row) | 0.0000 | 0.0000 | 0.0001 | dac_kick | schematic |
 | Generator error 2 us after a 1 us supply ramp (LSB) | at most 1 (project row) | 0.64 | 0.53 | 3.59 (pending) | dac_start | schematic |
-| Held-code step error at -40 / 85 C, code found at 27 C (deg) | at most 2.5 (project row, tt) | 1.54 | | | temperature | extracted core |
+| Held-code step error at -40 / 85 C, code found at 27 C (deg) | at most 2.5 (project row, tt) | 1.53 | | | temperature | extracted core |
 | Logic bench, failed checks / symbols checked | 0 / at least 511 | 0 / 671 | | | logic | Icarus |
 | Unknown output bits after reset | 0 | 0 | | | logic | Icarus |
 | Worst setup / hold slack, slow and fast, 5% derate (ns) | at least 0 | 27.63 / 0.18 | | | flow | routed logic |
@@ -124,7 +124,7 @@ two gains track over the corners and the common mode that set the carrier
 rejection is gone (doc/design_notes.rst, note 5.1). The AC carrier rejection
 stops near 43 dB in the square-wave meaning, short of the 45 dB aimed at,
 because of the SEL coupling in the drawn core (note 5.2). The gain at
-fast_hot, 0.01 dB, is below the plan's budget of +3 dB but far above the
+fast_hot, 0.67 dB, is below the plan's budget of +3 dB but far above the
 specification's -10 dB; the long resistor channels cost about 2 dB (note
 1.7) and the detector's input about 0.2 dB.
 
@@ -132,7 +132,9 @@ The tuned VTUNE follows temperature at about +1.5 mV/C, and the VTUNE
 generator follows it with a held code. With the code found at 27 C the step
 error stays at most 1.72 deg from -40 C to 85 C at every process corner,
 three crossings and ten mismatch samples (`make temperature`, 2026-12-24,
-extracted core, doc/temperature_table.rst), where a held VTUNE gave 17.8 deg
+extracted core, doc/temperature_table.rst, run before the 100 ohm drainp
+load of the amplifier, which moved the held_step_err row at tt from 1.54 to
+1.53 deg), where a held VTUNE gave 17.8 deg
 at -40 C. The untuned row above uses 0.64 V at each locked corner, and is
 small there only because process and temperature move VTUNE in opposite
 directions at slow_cold and fast_hot.
@@ -167,8 +169,8 @@ step error over the six frequencies and the four corners at each level, from
 two make level runs on 2026-12-23, one on the schematic and one on the
 extracted core. Both were made before the tran bench took its data from the
 logic, with the I and Q pins driven from PWL sources through 100 ohm, and
-before the balun change and the calibration hardware of this release, so
-they describe the earlier circuit. make level was not rerun; the level_top
+before the balun change, the calibration hardware and the 100 ohm drainp
+load of the amplifier, so they describe the earlier circuit. make level was not rerun; the level_top
 row in CI holds the top of the range on this circuit at the band edges.
 
 | Incident level (dBm) | Schematic, worst step error (deg) | Extracted core, worst step error (deg) |
@@ -209,13 +211,12 @@ these and the others (S11, the VTUNE sweep and the transient symbols).
 
 In the CI run behind section 1, `signoff run` ended in SIGNOFF PASS on
 signoff/core.toml and signoff/crossings.toml, and in SIGNOFF OPEN on
-signoff/gleqa.toml, where the only failing row, the detector's decisions, is
-on the pending list. Every binding row, every other row of the project and
-both stretch rows were met, and the five planted faults (three in circuits,
-one of them the DAC's, one in the layout of the core and one in the logic)
-were caught.
-signoff/pending holds the decisions row and the parts of the search not
-built yet.
+signoff/gleqa.toml, where the failing rows, the detector's decisions at
+slow_cold and fast_hot and the generator's start-up at fast_hot, are on the
+pending list. Every other row and both stretch rows were met, and the six
+planted faults (three in circuits, two of them the generator's, two in the
+layout of the core and one in the logic) were caught. signoff/pending also
+holds the parts of the search not built yet and the CI budget.
 
 ## 2. Use
 
@@ -330,77 +331,58 @@ Python module are present, installs NumPy and pytest, and runs `make test`,
 which draws the core before sign-off. It then prints the processor time of
 the tests, which the shell sums over every process that they ran. Its last
 full run, on a clean clone with an empty HOME on 8 cores on 2026-12-24
-(started 09:41 UTC, commit with the VTUNE generator), passed (exit 0) in
-32 min 53 s and used 185.8 core-minutes (user 181 min 50 s, system
-3 min 57 s). That is over the 30 minutes and 160 core-minutes that CI must
-keep, and the overrun stands in signoff/pending. The new generator rows
-added about 45 core-minutes: the dac deck on ten mismatch samples for the
-DNL row, the start-up and kick transients at fine steps, and the two
-generator faults. It ended with SIGNOFF PASS for `signoff/core.toml` and
+(started 22:19 UTC), passed (exit 0) in 36 min 10 s and used 264.5
+core-minutes (user 259 min 33 s, system 4 min 56 s). That is over the
+30 minutes and 160 core-minutes that CI must keep, and the overrun stands in
+signoff/pending. It ended with SIGNOFF PASS for `signoff/core.toml` and
 `signoff/crossings.toml`, and SIGNOFF OPEN for `signoff/gleqa.toml`, whose
-failing rows (the decisions and the generator's start-up at fast_hot) are on
-the pending list; all four planted faults of gleqa were caught. The run
-before it, on the tree before the fixes of design note 6.11, took 36 min
-31 s and failed on the dac deck at slow_cold. The table below still gives the
-processor time of the CI run of 04:02 UTC before the generator.
+failing rows (the decisions at slow_cold and fast_hot and the generator's
+start-up at fast_hot) are on the pending list; all four planted faults of
+gleqa were caught.
 
 The table gives the core-minutes of every bench run of that CI run by
 corner, largest first. It is printed by doc/cputime.py from the run's
 folders under build/signoff. A command bench prints the processor time of
 itself and of its ngspice runs as its last line. A deck is timed by its
 logs, as the wall time of its single ngspice run and post script, which
-reads high under the load of the run (power used 2.7 core-minutes alone at
-tt). DRC, LVS, extraction and the LVS faults of the core, under a minute in
-all, are not in the table.
+reads high under the load of the run. DRC, LVS, extraction and the LVS
+faults of the core, under a minute in all, are not in the table. The
+crossings' p1db runs are the eight of the p1db_hot_low row.
 
 | Configuration | Bench | Fault | Runs | tt | slow_cold | fast_hot | tt samples | other | Total |
 |---|---|---|---|---|---|---|---|---|---|
-| gleqa | cal |  | 3 | 10.2 | 10.6 | 10.3 |  |  | 31.1 |
-| gleqa | model |  | 3 | 10.0 | 10.4 | 9.8 |  |  | 30.3 |
-| gleqa | level_top |  | 3 | 7.5 | 7.9 | 7.3 |  |  | 22.7 |
-| gleqa | tran |  | 3 | 4.5 | 5.2 | 4.7 |  |  | 14.5 |
-| gleqa | trim |  | 33 | 0.3 | 0.5 | 0.3 | 9.9 |  | 11.0 |
-| gleqa | model | diffamp_gain_stage_width | 1 |  |  | 10.0 |  |  | 10.0 |
-| gleqa | p1db |  | 6 | 3.0 | 3.1 | 2.8 |  |  | 8.8 |
-| gleqa | power |  | 1 | 5.0 |  |  |  |  | 5.0 |
-| gleqa | dac |  | 3 | 1.3 | 1.8 | 1.6 |  |  | 4.7 |
-| gleqa | dac | tunedac_bit_swap | 3 | 0.8 | 0.7 | 0.8 |  |  | 2.4 |
-| gleqa | flow |  | 1 | 1.0 |  |  |  |  | 1.0 |
-| gleqa | dac_start |  | 3 | 0.3 | 0.2 | 0.2 |  |  | 0.7 |
-| core | core |  | 3 | 0.1 | 0.2 | 0.1 |  |  | 0.4 |
-| crossings | trim |  | 1 |  |  |  |  | 0.3 | 0.3 |
-| gleqa | s11 |  | 3 | 0.0 | 0.0 | 0.0 |  |  | 0.1 |
+| gleqa | cal |  | 3 | 17.1 | 19.0 | 17.5 |  |  | 53.7 |
+| gleqa | model |  | 3 | 16.4 | 17.3 | 16.1 |  |  | 49.8 |
+| gleqa | dac |  | 13 | 3.0 | 3.8 | 2.5 | 33.7 |  | 43.0 |
+| gleqa | level_top |  | 3 | 9.1 | 9.5 | 7.8 |  |  | 26.4 |
+| gleqa | tran |  | 3 | 6.3 | 6.7 | 5.9 |  |  | 18.8 |
+| crossings | p1db |  | 8 |  |  |  |  | 15.3 | 15.3 |
+| gleqa | trim |  | 33 | 0.4 | 0.9 | 0.4 | 13.3 |  | 15.0 |
+| gleqa | p1db |  | 6 | 5.2 | 5.1 | 4.4 |  |  | 14.7 |
+| gleqa | model | diffamp_gain_stage_width | 1 |  |  | 10.7 |  |  | 10.7 |
+| gleqa | power |  | 1 | 9.6 |  |  |  |  | 9.6 |
+| gleqa | dac_start |  | 3 | 3.4 | 2.8 | 2.6 |  |  | 8.8 |
+| gleqa | dac_kick |  | 3 | 2.9 | 2.8 | 3.0 |  |  | 8.7 |
+| gleqa | dac | tunedac_segment_weight | 3 | 1.5 | 2.0 | 1.1 |  |  | 4.5 |
+| gleqa | dac | tunedac_bit_swap | 3 | 1.3 | 1.8 | 1.1 |  |  | 4.3 |
+| gleqa | temperature |  | 1 | 2.2 |  |  |  |  | 2.2 |
+| gleqa | flow |  | 1 | 1.2 |  |  |  |  | 1.2 |
+| crossings | trim |  | 1 |  |  |  |  | 0.5 | 0.5 |
+| core | core |  | 3 | 0.1 | 0.1 | 0.1 |  |  | 0.4 |
+| gleqa | s11 |  | 3 | 0.0 | 0.0 | 0.1 |  |  | 0.2 |
 | gleqa | logic |  | 1 | 0.0 |  |  |  |  | 0.0 |
 | gleqa | logic | ctrl_wrong_tap | 1 | 0.0 |  |  |  |  | 0.0 |
-| all | | | 72 |  |  |  |  |  | 143.0 |
+| all | | | 97 |  |  |  |  |  | 287.7 |
 
-The cuts that brought the run there keep every row, corner, mismatch sample
-and fault, and ease no limit (doc/design_notes.rst, notes 2.6 to 2.8 and
-4.6). The VTUNE search simulates every second point of its 17-point grid
-and two points a run after that, and every operating point starts from
-nodesets written by the first, so the trim bench takes 18 s at tt against
-79 s before, with every figure the same to 0.0001 deg. The whole-circuit
-transients (tran, level_top, model and the cal decisions) integrate by the
-trapezoidal rule at 1/25 of a carrier cycle, which gave the step errors of
-gear at 1/50 within 0.005 deg at half the time points. The p1db deck
-integrates by the trapezoidal rule at 1/20 of a cycle with a 50 ns lead-in.
-Its gear steps at 1/20 had put the output P1dB 0.9 dB too high, so that row
-moved, toward the converged value. The lead-ins of the tran and level_top
-benches were not shortened, because a shorter record hides the DAC's
-oscillation.
-
-The figures below moved between the CI run of 2026-12-23 and that of
-2026-12-24. Every other figure of section 1 is the same to the digits shown.
-
-| Figure | Bench | Old tt / slow_cold / fast_hot | New tt / slow_cold / fast_hot |
-|---|---|---|---|
-| Output P1dB at 1.73 GHz (dBm) | p1db | -2.89 / -3.85 / -1.84 | -3.50 / -4.37 / -2.37 |
-| Output P1dB at 2.44 GHz (dBm) | p1db | -3.54 / -4.52 / -2.82 | -4.30 / -5.36 / -3.34 |
-| Transient step error at -20 dBm (deg) | tran | 1.02 / 0.65 / 0.69 | 1.00 / 0.62 / 0.66 |
-| Transient amplitude spread at -20 dBm (dB) | tran | 0.28 / 0.40 / 0.26 | 0.28 / 0.39 / 0.26 |
-| Transient step error at -12 dBm (deg) | level_top | 2.35 / 2.22 / 1.47 | 2.36 / 2.23 / 1.48 |
-| Model phase step error (deg) | model | 0.46 / 1.08 / 0.29 | 0.47 / 1.09 / 0.29 |
-| Model gain (dB) | model | 2.63 / 4.85 / 0.10 | 2.62 / 4.85 / 0.10 |
+Every row, corner, mismatch sample and fault runs in CI, and no limit is
+eased (doc/design_notes.rst, notes 2.6 to 2.8 and 4.6). The VTUNE search
+simulates every second point of its 17-point grid and two points a run after
+that, and every operating point starts from nodesets written by the first.
+The whole-circuit transients (tran, level_top, model and the cal decisions)
+integrate by the trapezoidal rule at 1/25 of a carrier cycle, which gave the
+step errors of gear at 1/50 within 0.005 deg at half the time points. The
+p1db deck integrates by the trapezoidal rule at 1/20 of a cycle with a 50 ns
+lead-in.
 
 ## 6. Layout
 
