@@ -270,6 +270,15 @@ bridge reported no ports. The deck now names the image from the run folder,
 in which ngspice runs, and a test runs the logic in a folder named with
 capitals.
 
+2.10 Crossing runs under a locked corner in the processor-time table
+--------------------------------------------------------------------
+
+doc/cputime.py matched each run folder to the longest of the three locked
+corner names, so the p1db runs at fast_hot_low, whose folders carry the
+carrier and symbol after the corner's name, were counted under fast_hot.
+The table now matches against every corner of the sign-off configurations
+and puts those outside its columns under other, with a test of both orders.
+
 3. Layout
 =========
 
