@@ -177,7 +177,7 @@ fast_cold             ff       bcs         1.32     -40     make level
 
 The table gives the figures printed by ``signoff run signoff/gleqa.toml``
 in the CI run of ``.ci/run`` on a clean clone on 2026-12-24 (started at
-23:01 UTC), all from the extracted core. Phase figures are taken after the
+23:39 UTC), all from the extracted core. Phase figures are taken after the
 VTUNE search of each band and are the worst of the three frequencies of each
 band and of both bands. The limits are the specification's, except the
 -12 dBm row, which is the project's own row on the carrier range. A blank

@@ -441,7 +441,7 @@ The table lists each failing case, its severity and its fix.
 
 The runs below were made on the extracted core with the long-channel network
 of R14, and on the schematics of the blocks that are not drawn. The rows
-marked CI come from the clean-clone CI run of 2026-12-24 (23:01 UTC) on the
+marked CI come from the clean-clone CI run of 2026-12-24 (23:39 UTC) on the
 circuit with the balun of R28, the calibration hardware, the VTUNE generator
 and the drainp load of R43; the others were made on earlier circuits and
 were not repeated. The table gives each run and what it
@@ -567,7 +567,7 @@ showed.
        case; about 0.22 deg of integration error in both (R36)
    * - clean-clone CI run (CI)
      - every configuration
-     - 31 min 51 s and 231.2 core-minutes on 8 cores, over the 30 minutes
+     - 35 min 34 s and 255.6 core-minutes on 8 cores, over the 30 minutes
        and 160 core-minutes that CI must keep (R36; pending)
 
 The duration of the last full CI run is given in the README.

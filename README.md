@@ -52,7 +52,7 @@ diffamp, outdrv, caldet, tunedac). The model figures come from the
 real-number model, whose parameters the model bench takes from those same
 netlists at each corner. Every figure was printed by `signoff run
 signoff/gleqa.toml` in the CI run of `.ci/run` on a clean clone of this
-tree with an empty HOME on 2026-12-24 (started 23:01 UTC). The limits are
+tree with an empty HOME on 2026-12-24 (started 23:39 UTC). The limits are
 the specification's, except the rows marked as the project's own. The
 detector is off (CAL low) in every row but the decisions. The tran,
 level_top and power rows run with the VTUNE generator driving VTUNE at the
@@ -330,9 +330,11 @@ KLayout, Icarus Verilog, Yosys, OpenROAD, patch, the flow scripts at
 Python module are present, installs NumPy and pytest, and runs `make test`,
 which draws the core before sign-off. It then prints the processor time of
 the tests, which the shell sums over every process that they ran. Its last
-full run, on a clean clone with an empty HOME on 8 cores on 2026-12-24
-(started 23:01 UTC), passed (exit 0) in 31 min 51 s and used 231.2
-core-minutes (user 226 min 46 s, system 4 min 26 s). That is over the
+full run, on a clean clone with CI=true and an empty HOME on 8 cores on
+2026-12-24 (started 23:39 UTC), passed (exit 0) in 35 min 34 s and used
+255.6 core-minutes (user 250 min 26 s, system 5 min 9 s). Two earlier
+clean-clone runs of the same figures that evening took 36 min 10 s and
+31 min 51 s. That is over the
 30 minutes and 160 core-minutes that CI must keep, and the overrun stands in
 signoff/pending. It ended with SIGNOFF PASS for `signoff/core.toml` and
 `signoff/crossings.toml`, and SIGNOFF OPEN for `signoff/gleqa.toml`, whose
@@ -351,28 +353,28 @@ crossings' p1db runs are the eight of the p1db_hot_low row.
 
 | Configuration | Bench | Fault | Runs | tt | slow_cold | fast_hot | tt samples | other | Total |
 |---|---|---|---|---|---|---|---|---|---|
-| gleqa | cal |  | 3 | 15.0 | 17.0 | 15.2 |  |  | 47.2 |
-| gleqa | model |  | 3 | 13.1 | 14.4 | 12.9 |  |  | 40.4 |
-| gleqa | dac |  | 13 | 2.1 | 3.1 | 2.0 | 29.1 |  | 36.2 |
-| gleqa | level_top |  | 3 | 7.5 | 8.5 | 7.0 |  |  | 23.0 |
-| crossings | p1db |  | 8 |  |  |  |  | 15.0 | 15.0 |
-| gleqa | tran |  | 3 | 4.7 | 5.6 | 4.7 |  |  | 14.9 |
-| gleqa | trim |  | 33 | 0.4 | 0.7 | 0.4 | 11.5 |  | 13.0 |
-| gleqa | p1db |  | 6 | 3.8 | 4.3 | 3.5 |  |  | 11.6 |
-| gleqa | model | diffamp_gain_stage_width | 1 |  |  | 10.9 |  |  | 10.9 |
-| gleqa | dac_start |  | 3 | 3.2 | 2.9 | 2.8 |  |  | 8.9 |
-| gleqa | dac_kick |  | 3 | 3.0 | 3.0 | 2.7 |  |  | 8.7 |
-| gleqa | power |  | 1 | 6.9 |  |  |  |  | 6.9 |
-| gleqa | dac | tunedac_segment_weight | 3 | 1.3 | 1.9 | 1.2 |  |  | 4.4 |
-| gleqa | dac | tunedac_bit_swap | 3 | 1.2 | 1.7 | 1.2 |  |  | 4.2 |
-| gleqa | temperature |  | 1 | 2.1 |  |  |  |  | 2.1 |
-| gleqa | flow |  | 1 | 1.0 |  |  |  |  | 1.0 |
-| crossings | trim |  | 1 |  |  |  |  | 0.4 | 0.4 |
-| core | core |  | 3 | 0.2 | 0.1 | 0.1 |  |  | 0.4 |
-| gleqa | s11 |  | 3 | 0.0 | 0.0 | 0.1 |  |  | 0.1 |
+| gleqa | cal |  | 3 | 16.3 | 17.4 | 16.2 |  |  | 49.9 |
+| gleqa | model |  | 3 | 14.3 | 15.6 | 14.2 |  |  | 44.2 |
+| gleqa | dac |  | 13 | 2.7 | 3.6 | 2.5 | 28.4 |  | 37.2 |
+| gleqa | level_top |  | 3 | 7.9 | 9.8 | 8.1 |  |  | 25.7 |
+| gleqa | trim |  | 33 | 0.5 | 1.0 | 0.5 | 15.3 |  | 17.4 |
+| gleqa | tran |  | 3 | 5.3 | 6.1 | 5.4 |  |  | 16.8 |
+| crossings | p1db |  | 8 |  |  |  |  | 16.0 | 16.0 |
+| gleqa | p1db |  | 6 | 4.5 | 5.0 | 4.3 |  |  | 13.8 |
+| gleqa | model | diffamp_gain_stage_width | 1 |  |  | 12.8 |  |  | 12.8 |
+| gleqa | dac_kick |  | 3 | 3.2 | 3.3 | 3.1 |  |  | 9.6 |
+| gleqa | dac_start |  | 3 | 3.1 | 3.1 | 2.6 |  |  | 8.7 |
+| gleqa | power |  | 1 | 8.0 |  |  |  |  | 8.0 |
+| gleqa | dac | tunedac_segment_weight | 3 | 1.4 | 2.3 | 1.3 |  |  | 5.0 |
+| gleqa | dac | tunedac_bit_swap | 3 | 1.5 | 1.9 | 1.3 |  |  | 4.6 |
+| gleqa | temperature |  | 1 | 2.3 |  |  |  |  | 2.3 |
+| gleqa | flow |  | 1 | 1.1 |  |  |  |  | 1.1 |
+| crossings | trim |  | 1 |  |  |  |  | 0.5 | 0.5 |
+| core | core |  | 3 | 0.1 | 0.1 | 0.1 |  |  | 0.4 |
+| gleqa | s11 |  | 3 | 0.1 | 0.0 | 0.1 |  |  | 0.2 |
 | gleqa | logic | ctrl_wrong_tap | 1 | 0.0 |  |  |  |  | 0.0 |
 | gleqa | logic |  | 1 | 0.0 |  |  |  |  | 0.0 |
-| all | | | 97 |  |  |  |  |  | 249.5 |
+| all | | | 97 |  |  |  |  |  | 274.5 |
 
 Every row, corner, mismatch sample and fault runs in CI, and no limit is
 eased (doc/design_notes.rst, notes 2.6 to 2.8 and 4.6). The VTUNE search
